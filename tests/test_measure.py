@@ -157,3 +157,18 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     assert d["v(a)"][3] == 3.0
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(good), ["v(b)"])
+
+
+def test_noise_about_zero_is_not_oscillation():
+    t = np.arange(0, 20e-9, 1e-12)
+    rng = np.random.default_rng(1)
+    v = 1e-4 * rng.standard_normal(t.size)
+    with pytest.raises(m.MeasureError):
+        m.frequency(t, v, 5e-9)
+
+
+def test_small_ripple_on_edges_is_not_counted_twice():
+    t = np.arange(0, 20e-9, 1e-12)
+    f0 = 2.45e9
+    v = 0.3 * np.sin(2 * np.pi * f0 * t) + 0.004 * np.sin(2 * np.pi * 40 * f0 * t)
+    assert abs(m.frequency(t, v, 5e-9) / f0 - 1) < 1e-3

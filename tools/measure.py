@@ -27,6 +27,8 @@ class MeasureError(ValueError):
 
 
 MIN_PERIODS = 10
+# least peak-to-peak (V) of a signal taken as oscillating; edges need MIN_SWING/4 hysteresis
+MIN_SWING = 0.02
 
 
 def _check(t, *ys):
@@ -56,11 +58,26 @@ def window(t, y, t_from, t_to=None):
     return t[keep], y[keep]
 
 
-def crossings(t, y, level=0.0, rising=True):
-    """Times at which y crosses level (rising or falling), linearly interpolated."""
+def crossings(t, y, level=0.0, rising=True, hysteresis=0.0):
+    """Times at which y crosses level (rising or falling), linearly interpolated.
+
+    With hysteresis h > 0 a crossing counts only when y has been beyond
+    level -/+ h (on the side it leaves) since the last counted crossing, so
+    numerical noise about the level is not taken for edges."""
     t, y = _check(t, y)
     a, b = y[:-1] - level, y[1:] - level
     idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    if hysteresis > 0 and idx.size:
+        s = (y - level) if rising else (level - y)
+        armed = np.nonzero(s < -hysteresis)[0]
+        keep, last = [], -1
+        for i in idx:
+            # armed when the signal went beyond -h after the last counted crossing
+            j = np.searchsorted(armed, last + 1)
+            if j < armed.size and armed[j] <= i:
+                keep.append(i)
+                last = i
+        idx = np.array(keep, dtype=int)
     frac = a[idx] / (a[idx] - b[idx])
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
@@ -71,7 +88,10 @@ def frequency(t, vdiff, t_settle, min_periods=MIN_PERIODS):
     Mean period from rising zero crossings; at least min_periods whole periods
     must lie after t_settle."""
     t, v = window(t, vdiff, t_settle)
-    x = crossings(t, v, 0.0, rising=True)
+    if float(v.max() - v.min()) < MIN_SWING:
+        raise MeasureError(f"peak to peak {float(v.max() - v.min()):.3g} V after {t_settle:g} s: "
+                           "not oscillating")
+    x = crossings(t, v, 0.0, rising=True, hysteresis=MIN_SWING / 4)
     if x.size < min_periods + 1:
         raise MeasureError(f"only {max(x.size - 1, 0)} periods after {t_settle:g} s, "
                            f"need {min_periods}")

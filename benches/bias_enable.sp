@@ -1,0 +1,63 @@
+* bias_enable: tailbias and vtoi from EN low to settled bias
+*
+* Fixtures: EN through 1 kOhm with a 100 ps edge at 1 ns; IREF 20 uA || 1 MOhm ||
+* 1 pF; VCTRL 0.4 V through 10 kOhm with 10 pF to VSS (the slow end, the least
+* current into VP). Loads: one delay cell's 32 unit tails on NB/NC (drains at 1.0 V)
+* and the ring's six triode-load gates on VP (pfet_01v8 L=0.15 W=3).
+* nc_settle_ns, iofs_settle_ns, vp_settle_ns: EN at VDD/2 to NC, the IOFS current and
+* VDD - VP staying within 2 % of their final values (the mean over 23 to 24 ns).
+* ibias_ma: tailbias + vtoi VDD current, settled (the same mean); ioff_ua: the same
+* current with EN low (0.5 to 0.9 ns, before the edge).
+vdd vdd 0 dc {vdd}
+vip vdd vddi dc 0
+ven enx 0 pulse(0 {vdd} 1n 100p 100p 100n 200n)
+ren enx en 1k
+iref 0 iref dc 20u
+rref iref 0 1meg
+cref iref 0 1p
+vcs vcs 0 dc 0.4
+rcs vcs vctrl 10k
+ccs vctrl 0 10p
+xtb vddi 0 en iref nb nc iofst tailbias
+* IOFS current sensed between the two pins
+vio iofsv iofst dc 0
+xv vddi 0 en vctrl iofsv vp vtoi
+* the six load gates of the ring on VP
+xg1 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg2 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* one delay cell's tails: 32 unit stacks, drains at 1.0 V
+vtl dt 0 dc 1.0
+xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
+xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
+.control
+save v(en) v(nc) v(vp) v(vdd) i(vio) i(vip)
+tran 5p 24n
+meas tran ten when v(en)=0.5*v(vdd) rise=1
+meas tran ncf avg v(nc) from=23n to=24n
+meas tran iof avg i(vio) from=23n to=24n
+let vsg = v(vdd) - v(vp)
+meas tran vsgf avg vsg from=23n to=24n
+meas tran ion avg i(vip) from=23n to=24n
+meas tran ioff avg i(vip) from=0.5n to=0.9n
+let enc = abs(v(nc) - ncf)
+meas tran tnc when enc=0.02*ncf fall=last
+let eio = abs(i(vio) - iof)
+meas tran tio when eio=0.02*iof fall=last
+let evp = abs(vsg - vsgf)
+meas tran tvp when evp=0.02*vsgf fall=last
+let nc_settle_ns = (tnc - ten)*1e9
+let iofs_settle_ns = (tio - ten)*1e9
+let vp_settle_ns = (tvp - ten)*1e9
+let ibias_ma = ion*1e3
+let ioff_ua = ioff*1e6
+echo "nc_settle_ns = $&nc_settle_ns"
+echo "iofs_settle_ns = $&iofs_settle_ns"
+echo "vp_settle_ns = $&vp_settle_ns"
+echo "ibias_ma = $&ibias_ma"
+echo "ioff_ua = $&ioff_ua"
+.endc
+.end

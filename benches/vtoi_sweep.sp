@@ -1,0 +1,62 @@
+* vtoi_sweep: V-to-I current at the tuning ends and the VCTRL-to-VP bandwidth
+*
+* vtoi with its IOFS from tailbias (both listed cells) and, on VP, the six triode
+* load gates of the ring (pfet_01v8 L=0.15 W=3, source and drain at VDD).
+* Fixtures: VCTRL from the loop-filter source (10 kOhm, 10 pF to VSS), EN through
+* 1 kOhm, IREF 20 uA || 1 MOhm || 1 pF; NB/NC carry one delay cell's 32 unit tails
+* with their drains at 1.0 V.
+* iv_lo_ua, iv_hi_ua: the diode current I_v (the vtoi VDD current) at 0.4 and 1.2 V.
+* vp_bw_mhz: -3 dB frequency of v(VP)/v(VCTRL pin), the lower of 0.6 and 0.8 V.
+vdd vdd 0 dc {vdd}
+vvi vdd vddv dc 0
+ven enx 0 dc {vdd}
+ren enx en 1k
+iref 0 iref dc 20u
+rref iref 0 1meg
+cref iref 0 1p
+vcs vcs 0 dc 0.4 ac 1
+rcs vcs vctrl 10k
+ccs vctrl 0 10p
+xtb vdd 0 en iref nb nc iofs tailbias
+xv vddv 0 en vctrl iofs vp vtoi
+* the six load gates of the ring on VP
+xg1 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg2 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* one delay cell's tails: 32 unit stacks, drains at 1.0 V
+vtl dt 0 dc 1.0
+xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
+xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
+.control
+* each analysis opens a new plot: carry the figures over as variables
+op
+let ivl = i(vvi)*1e6
+set ivlo = $&ivl
+alter vcs dc=1.2
+op
+let ivh = i(vvi)*1e6
+set ivhi = $&ivh
+* bandwidth at 0.6 and 0.8 V, where the V-to-I device is saturated; near 0.4 V it
+* is near cut-off and at 1.2 V (ss, tt) near triode, and there its small DC gain is
+* exceeded by gate-capacitance feedthrough at every frequency, so no -3 dB point
+* exists
+set bwmin = 1e12
+foreach vc 0.6 0.8
+  alter vcs dc=$vc
+  op
+  ac dec 40 1e5 1e11
+  let g = abs(v(vp)/v(vctrl))
+  let g3 = g[0]/sqrt(2)
+  meas ac bwx when g=g3 fall=1
+  let bwm = min(bwx, $bwmin)
+  set bwmin = $&bwm
+end
+let bw = $bwmin/1e6
+echo "iv_lo_ua = $ivlo"
+echo "iv_hi_ua = $ivhi"
+echo "vp_bw_mhz = $&bw"
+.endc
+.end

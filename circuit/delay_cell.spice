@@ -1,0 +1,25 @@
+* delay_cell: one source-coupled CML delay stage of the ring (first cut)
+* Ports: VDD VSS INP INN OUTP OUTN NB NC VP
+* Junction areas: fingers of width W/nf with 0.29 um diffusions; shared
+* diffusions counted once (drains nf/2, sources nf/2 + 1 for even nf).
+.subckt delay_cell VDD VSS INP INN OUTP OUTN NB NC VP
+* input pair: nfet_01v8 L=0.15, W=16 (4 fingers of 4 um): 0.32 mA a device
+* at the crossing gives ID/W = 20 uA/um, gm/ID = 10.25 at ff 85 C (sizing gmid
+* table), so (gm/ID)(I*R)/2 >= 2.5 needs I*R >= 0.49 V at the fast end (DR-2)
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* tail: 32 units of the bias stack (nfet_01v8 L=0.5 W=4 under the cascode
+* nfet_01v8 L=0.5 W=4, 20 uA a unit) = 0.64 mA; one device each of 32 fingers
+XM3 TAIL NC MID VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+XM4 MID NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+* loads: res_high_po w=0.69 l=2.2 = 1.43 kohm at tt 27 C (18 ohm + 640 ohm/um,
+* dev run of the kit's scalable model): I*R = 0.91 V at the slow end of tt;
+* body on VSS (the substrate under the poly)
+XR1 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=2.2
+XR2 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=2.2
+* triode loads, gate VP: pfet_01v8 L=0.15 W=4 = 2x the vtoi diode (W=2), so the
+* load conductance follows the V-to-I current; at 110 uA it adds about 30% of
+* the poly conductance at tt (ring dev sweep, ideal bias)
+XM5 OUTP VP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 OUTN VP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends

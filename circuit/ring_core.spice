@@ -1,0 +1,45 @@
+* ring_core: three delay cells, crossed feedback, a band bank on each of the
+* six ring nodes, and the local B inverters (first cut, schematic with
+* estimated wire loads; the drawn core replaces them)
+* Ports: VDD VSS VP NB NC B2 B1 B0 X3P X3N
+.include delay_cell.spice
+.include band_bank.spice
+.subckt ring_core VDD VSS VP NB NC B2 B1 B0 X3P X3N
+XD1 VDD VSS X3N X3P X1P X1N NB NC VP delay_cell
+XD2 VDD VSS X1P X1N X2P X2N NB NC VP delay_cell
+XD3 VDD VSS X2P X2N X3P X3N NB NC VP delay_cell
+* band banks, one a node
+XB1P X1P VSS B2 B1 B0 B2B B1B B0B band_bank
+XB1N X1N VSS B2 B1 B0 B2B B1B B0B band_bank
+XB2P X2P VSS B2 B1 B0 B2B B1B B0B band_bank
+XB2N X2N VSS B2 B1 B0 B2B B1B B0B band_bank
+XB3P X3P VSS B2 B1 B0 B2B B1B B0B band_bank
+XB3N X3N VSS B2 B1 B0 B2B B1B B0B band_bank
+* fixed node capacitance: MIM 4.5 x 4.5 um = 40 fF, sets C0 so that the
+* first band step Cu/C0 stays near 8.6% (frequency plan)
+XF1P X1P VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XF1N X1N VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XF2P X2P VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XF2N X2N VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XF3P X3P VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+XF3N X3N VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+* local B inverters (B-bar lines for the pull-ups), minimum devices
+XIN0 B0B B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP0 B0B B0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN1 B1B B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP1 B1B B1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN2 B2B B2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP2 B2B B2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* estimated wire loads (0.1 fF/um of minimum metal to substrate):
+* forward wires 30 um a node, the crossed feedback wire 60 um
+CW1P X1P VSS 3f
+CW1N X1N VSS 3f
+CW2P X2P VSS 3f
+CW2N X2N VSS 3f
+CW3P X3P VSS 6f
+CW3N X3N VSS 6f
+* bias lines across the core, 80 um each
+CWNB NB VSS 8f
+CWNC NC VSS 8f
+CWVP VP VSS 8f
+.ends
