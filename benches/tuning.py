@@ -31,19 +31,41 @@ def main():
     swings, lows, highs, duties = [], [], [], []
     points = [(vdd_c, t, v) for t in TEMPS for v in (0.4, 0.8, 1.2)]
     points += [(s, t, v) for s in SUPPLIES if abs(s - vdd_c) > 1e-6 for t in TEMPS for v in (0.4, 1.2)]
+    dead = []
     for vdd, temp, vctrl in points:
         w = bench.tran(TSTOP_NS, vctrl, band, vdd, temp)
         o = vco.out_figures(w, vdd, settle)
-        f[(vdd, temp, vctrl)] = o["f_mhz"]
-        sw = vco.ring_swings(w, settle)
-        print(f"# point vdd {vdd:.2f} temp {temp:g} vctrl {vctrl:.1f}: f {o['f_mhz']:.1f} MHz, "
-              f"ring swing {min(sw):.3f} Vpp, out {o['low_pct']:.1f}..{o['high_pct']:.1f} %, "
-              f"duty {o['duty'][0]:.2f}/{o['duty'][1]:.2f} %")
+        try:
+            fr = vco.ring_frequency_mhz(w, settle)
+            sw = vco.ring_swings(w, settle)
+        except M.MeasureError as exc:
+            fr, sw = None, [0.0]
+            dead.append((vdd, temp, vctrl))
+            print(f"# point vdd {vdd:.2f} temp {temp:g} vctrl {vctrl:.1f}: the ring does not "
+                  f"oscillate ({exc})")
+        f[(vdd, temp, vctrl)] = fr
+        outs = "outputs do not toggle" if o["f_mhz"] is None else "outputs toggle"
+        if fr is not None:
+            print(f"# point vdd {vdd:.2f} temp {temp:g} vctrl {vctrl:.1f}: f {fr:.1f} MHz, "
+                  f"ring swing {min(sw):.3f} Vpp, out {o['low_pct']:.1f}..{o['high_pct']:.1f} %, "
+                  f"duty {o['duty'][0]:.2f}/{o['duty'][1]:.2f} %, {outs}")
         if vctrl != 0.8:
             swings.append(min(sw))
         lows.append(o["low_pct"])
         highs.append(o["high_pct"])
         duties += o["duty"]
+    print(f"ring_swing_vpp = {M.worst_min(swings):.4f}")
+    print(f"out_low_pct = {M.worst_max(lows):.3f}")
+    print(f"out_high_pct = {M.worst_min(highs):.3f}")
+    print(f"duty_min_pct = {M.worst_min(duties):.3f}")
+    print(f"duty_max_pct = {M.worst_max(duties):.3f}")
+    print(f"band = {band}")
+    if dead:
+        # a frequency figure is not made up for a ring that does not run: the
+        # frequency rows stay unmeasured, which fails them
+        print(f"# {len(dead)} points without oscillation: f_lo_mhz, f_hi_mhz, drift_pct and "
+              "kvco_mhz_v are not printed")
+        return 0
     f_lo = M.worst_max([v for (s, t, c), v in f.items() if c == 0.4])
     f_hi = M.worst_min([v for (s, t, c), v in f.items() if c == 1.2])
     drift = M.worst_max([
@@ -58,12 +80,6 @@ def main():
     print(f"f_lo_mhz = {f_lo:.2f}")
     print(f"f_hi_mhz = {f_hi:.2f}")
     print(f"drift_pct = {drift:.3f}")
-    print(f"ring_swing_vpp = {M.worst_min(swings):.4f}")
-    print(f"out_low_pct = {M.worst_max(lows):.3f}")
-    print(f"out_high_pct = {M.worst_min(highs):.3f}")
-    print(f"duty_min_pct = {M.worst_min(duties):.3f}")
-    print(f"duty_max_pct = {M.worst_max(duties):.3f}")
-    print(f"band = {band}")
     print(f"kvco_mhz_v = {kvco:.1f}")
     return 0
 

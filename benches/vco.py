@@ -55,7 +55,8 @@ def corner():
 
 FIXTURE = """\
 * supplies: the IP alone on VDD, the load on a supply of its own
-VDD vdd 0 {vdd}
+* vdd0 = 1: a steady supply; vdd0 = 0: a ramp from 0 over tramp, starting at ten
+VDD vdd 0 PWL(0 {vdd0*vdd} {ten} {vdd0*vdd} {ten+tramp} {vdd})
 VLD vdd_load 0 {vdd}
 * control: loop-filter source
 VCT vct_src 0 {vctrl}
@@ -65,8 +66,10 @@ CCT vctrl 0 10p
 IREF 0 iref 20u
 RREF iref 0 1Meg
 CREF iref 0 1p
-* enable: en0 = 1 holds EN high from the operating point; en0 = 0 raises it at ten
-VEN en_src 0 PULSE({en0*vdd} {vdd} {ten} 100p 100p 1 2)
+* enable: en0 = 1 holds EN high from the operating point; en0 = 0 raises it
+* at ten with an edge of tedge (100 ps); with vdd0 = 0 and tedge = tramp it
+* follows the supply ramp, as an EN pin tied to VDD would
+VEN en_src 0 PULSE({en0*vdd} {vdd} {ten} {tedge} 100p 1 2)
 REN en_src en 1k
 * band code, static, through 1 kOhm
 VB2 b2_src 0 {vdd*floor(code/4)}
@@ -95,21 +98,29 @@ class Vco:
                  f".include {netlist}",
                  f".include {os.path.join(ROOT, 'circuit', 'lugsail_ring.spice')}",
                  f".include {os.path.join(ROOT, 'benches', 'txload.spice')}",
-                 f".param vctrl=0.8 code=0 en0=1 ten=1n kick_ts={KICK_TS} kick_sigma={KICK_SIGMA}",
+                 f".param vctrl=0.8 code=0 en0=1 ten=1n tedge=100p vdd0=1 tramp=1n "
+                 f"kick_ts={KICK_TS} kick_sigma={KICK_SIGMA}",
                  FIXTURE, extra, ".end", ""]
         with open(deck, "w") as f:
             f.write("\n".join(lines))
         self.ng = Ngspice(os.path.join(self.dir, f"{name}.ngspice.log"))
         self.ng.source(deck)
-        self.save = ["time", "v(outp)", "v(outn)", "v(en)", "i(vdd)"]
+        self.save = ["time", "v(outp)", "v(outn)", "v(en)", "i(vdd)", "v(xdut.x3p)", "v(xdut.x3n)"]
         if save_ring:
-            self.save += [f"v({n})" for n in NODES_RING]
+            self.save += [f"v({n})" for n in NODES_RING if f"v({n})" not in self.save]
         self.runs = 0
 
-    def tran(self, tstop_ns, vctrl, code, vdd, temp, en0=1, ten_ns=1.0, step_ps=2.0):
-        """One transient; returns a dict of NumPy arrays by vector name."""
-        for k, v in (("vctrl", vctrl), ("code", code), ("vdd", vdd), ("en0", en0),
-                     ("ten", f"{ten_ns}n")):
+    def tran(self, tstop_ns, vctrl, code, vdd, temp, en0=1, ten_ns=1.0, step_ps=2.0,
+             ramp_ns=None):
+        """One transient; returns a dict of NumPy arrays by vector name.
+        en0 = 0 raises EN at ten_ns; ramp_ns ramps VDD from 0 at ten_ns with
+        EN following it (EN tied to VDD)."""
+        ramp = ramp_ns is not None
+        params = (("vctrl", vctrl), ("code", code), ("vdd", vdd), ("en0", 0 if ramp else en0),
+                  ("ten", f"{ten_ns}n"), ("vdd0", 0 if ramp else 1),
+                  ("tramp", f"{ramp_ns if ramp else 1.0}n"),
+                  ("tedge", f"{ramp_ns}n" if ramp else "100p"))
+        for k, v in params:
             self.ng.cmd(f"alterparam {k}={v}")
         self.ng.cmd("reset")
         self.ng.cmd(f"option temp={temp}")
@@ -130,14 +141,28 @@ def ring_swings(w, t_settle):
     return [M.swing_pp(t, w[f"v({p})"] - w[f"v({n})"], t_settle) for p, n in pairs]
 
 
+def ring_frequency_mhz(w, t_settle):
+    """The VCO's frequency (MHz): rising zero crossings of v(X3P) - v(X3N)."""
+    return M.frequency(w["time"], w["v(xdut.x3p)"] - w["v(xdut.x3n)"], t_settle) / 1e6
+
+
 def out_figures(w, vdd, t_settle):
-    """Frequency (MHz), side levels (% of VDD) and duty (%) of the outputs."""
+    """The outputs: frequency (MHz, None when the outputs do not toggle), the
+    highest low and lowest high of either side (% of VDD) and each side's duty
+    cycle (%). A side that does not toggle is measured over the window: its
+    levels as they are, its duty as its time share above VDD/2 (0 or 100)."""
     t, vp, vn = w["time"], w["v(outp)"], w["v(outn)"]
     vd = vp - vn
-    f = M.frequency(t, vd, t_settle) / 1e6
-    lo_p, hi_p = M.side_levels(t, vp, vd, vdd, t_settle)
-    lo_n, hi_n = M.side_levels(t, vn, -vd, vdd, t_settle)
-    duties = [M.duty_cycle(t, vp, vdd, t_settle), M.duty_cycle(t, vn, vdd, t_settle)]
+    try:
+        f = M.frequency(t, vd, t_settle) / 1e6
+        lo_p, hi_p = M.side_levels(t, vp, vd, vdd, t_settle)
+        lo_n, hi_n = M.side_levels(t, vn, -vd, vdd, t_settle)
+        duties = [M.duty_cycle(t, vp, vdd, t_settle), M.duty_cycle(t, vn, vdd, t_settle)]
+    except M.MeasureError:
+        f = None
+        lo_p, hi_p = M.window_levels(t, vp, vdd, t_settle)
+        lo_n, hi_n = M.window_levels(t, vn, vdd, t_settle)
+        duties = [M.time_share_high(t, vp, vdd, t_settle), M.time_share_high(t, vn, vdd, t_settle)]
     return {"f_mhz": f, "low_pct": max(lo_p, lo_n), "high_pct": min(hi_p, hi_n),
             "duty": duties}
 
@@ -153,10 +178,8 @@ def trim(vco, process_vdd=1.8, temp=27.0, tstop_ns=16.0, t_settle_ns=8.0, log=pr
     """The band trim at 27 C and 1.8 V (tools/trim.py holds the rule and the
     search); each probe is two transients, at 0.4 and 1.2 V control."""
     def probe(code):
-        fl = out_figures(vco.tran(tstop_ns, 0.4, code, process_vdd, temp), process_vdd,
-                         t_settle_ns * 1e-9)["f_mhz"]
-        fh = out_figures(vco.tran(tstop_ns, 1.2, code, process_vdd, temp), process_vdd,
-                         t_settle_ns * 1e-9)["f_mhz"]
+        fl = ring_frequency_mhz(vco.tran(tstop_ns, 0.4, code, process_vdd, temp), t_settle_ns * 1e-9)
+        fh = ring_frequency_mhz(vco.tran(tstop_ns, 1.2, code, process_vdd, temp), t_settle_ns * 1e-9)
         log(f"# trim probe code {code}: f(0.4 V) = {fl:.1f} MHz, f(1.2 V) = {fh:.1f} MHz, "
             f"margin {T.margin(fl, fh):.4f}")
         return fl, fh

@@ -172,3 +172,20 @@ def test_small_ripple_on_edges_is_not_counted_twice():
     f0 = 2.45e9
     v = 0.3 * np.sin(2 * np.pi * f0 * t) + 0.004 * np.sin(2 * np.pi * 40 * f0 * t)
     assert abs(m.frequency(t, v, 5e-9) / f0 - 1) < 1e-3
+
+
+def test_time_share_of_stuck_and_toggling_sides():
+    t = np.arange(0, 20e-9, 1e-12)
+    assert m.time_share_high(t, np.full(t.size, 1.8), 1.8, 5e-9) == pytest.approx(100.0)
+    assert m.time_share_high(t, np.zeros(t.size), 1.8, 5e-9) == pytest.approx(0.0)
+    sq = np.where(np.sin(2 * np.pi * 2.45e9 * t) > 0, 1.8, 0.0)
+    assert m.time_share_high(t, sq, 1.8, 5e-9) == pytest.approx(50.0, abs=1.0)
+
+
+def test_window_levels_both_orders():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = 0.9 + 0.8 * np.sin(2 * np.pi * 1e9 * t)
+    lo, hi = m.window_levels(t, v, 1.8, 2e-9)
+    assert lo == pytest.approx(100 * 0.1 / 1.8, abs=0.1) and hi == pytest.approx(100 * 1.7 / 1.8, abs=0.1)
+    lo2, hi2 = m.window_levels(t, 1.8 - v, 1.8, 2e-9)
+    assert lo2 == pytest.approx(lo, abs=0.1) and hi2 == pytest.approx(hi, abs=0.1)

@@ -148,6 +148,22 @@ def duty_cycle(t, v_side, vdd, t_settle, min_periods=MIN_PERIODS):
     return 100.0 * float(np.mean(highs))
 
 
+def time_share_high(t, v_side, vdd, t_from):
+    """Share (%) of the time after t_from that a side spends above VDD/2.
+
+    The duty cycle of a side that may not toggle: a side stuck high gives
+    100 and one stuck low gives 0, so a dead output fails a duty row."""
+    t, v = window(t, v_side, t_from)
+    high = (v > vdd / 2).astype(float)
+    return 100.0 * float(np.trapezoid(high, t) / (t[-1] - t[0]))
+
+
+def window_levels(t, v_side, vdd, t_from):
+    """(lowest, highest) level (% of VDD) of a side after t_from, cycles or not."""
+    t, v = window(t, v_side, t_from)
+    return 100.0 * float(v.min()) / vdd, 100.0 * float(v.max()) / vdd
+
+
 def mean_over_periods(t, y, ref, t_settle):
     """Mean of y (e.g. a supply current) over whole periods of ref after t_settle."""
     t, y, r = _check(t, y, ref)
