@@ -5,12 +5,23 @@
 .subckt delay_cell VDD VSS INP INN OUTP OUTN NB NC VP
 * input pair: nfet_01v8 L=0.15, W=16 (4 fingers of 4 um): 0.32 mA a device
 * at the crossing gives ID/W = 20 uA/um, gm/ID = 10.25 at ff 85 C (sizing gmid
-* table), so (gm/ID)(I*R)/2 >= 2.5 needs I*R >= 0.49 V at the fast end (DR-2)
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* tail: 32 units of the bias stack (nfet_01v8 L=0.5 W=4 under the cascode
-* nfet_01v8 L=0.5 W=4, 20 uA a unit) = 0.64 mA; one device each of 32 fingers
-XM3 TAIL NC MID VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+* table), so (gm/ID)(I*R)/2 >= 2.5 needs I*R >= 0.49 V at the fast end (DR-2).
+* Body on the common source (the pair in its own p-well over deep n-well in
+* the drawn core): no body effect, so the tail node rides VDD one Vgs under
+* the inputs without Vt growing with it; halves the ring's supply pushing at
+* 1.8 to 1.98 V (dev ring run, ideal bias, tt: 194 -> 83 MHz/V)
+XM1 OUTN INP TAIL TAIL sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* tail: 32 units of the bias current (20 uA a unit) = 0.64 mA.
+* Bottom: 32 units of nfet_01v8 L=0.5 W=4 (gate NB), one device of 32 fingers,
+* so it copies the reference's unit.
+* Cascode (gate NC): nfet_01v8 L=0.15 W=32 (8 fingers of 4 um) in place of 32
+* long units: its drain carries the tail node, whose capacitance and
+* compliance set most of the supply pushing (dev ring runs, ideal bias, ss
+* -40 C, 1.62 -> 1.80 V: 867 MHz/V with L=0.5 W=128, 100 MHz/V with this
+* device; tt 28 MHz/V). Its source sits NC - Vgs above VSS, 0.09 V over the
+* bottom device's Vdsat at tt (dev operating point)
+XM3 TAIL NC MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
 XM4 MID NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
 * loads: res_high_po w=0.69 l=2.2 = 1.43 kohm at tt 27 C (18 ohm + 640 ohm/um,
 * dev run of the kit's scalable model): I*R = 0.91 V at the slow end of tt;

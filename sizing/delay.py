@@ -22,7 +22,6 @@ tt runs the whole grid (27 points); ss and ff run the middle current, 20 uA,
 against every Vsg_load and added capacitor (9 points each). All points of a
 corner run in one ngspice process by alterparam and reset.
 """
-import re
 import sys
 
 import ngrun
@@ -32,9 +31,6 @@ VDD = {"tt": 1.80, "ss": 1.62, "ff": 1.98}
 I_UNIT = (15.0, 20.0, 25.0)       # uA
 VSG_LOAD = (0.5, 0.8, 1.1)        # V
 C_ADD = (0.0, 40.0, 80.0)         # fF
-# Values the bench gives to cell parameters that the cell leaves without a
-# default (a first cut whose sizes are still open); a default in the cell wins.
-BENCH_PARAMS = {"RL": 1.4, "WP": 4.0}
 T_RISE, T_FALL, T_EDGE, T_STOP = 0.5e-9, 1.5e-9, 40e-12, 2.5e-9
 SWING = 0.6
 
@@ -45,33 +41,7 @@ def grid(corner):
     return [(20.0, v, c) for v in VSG_LOAD for c in C_ADD]
 
 
-NAME = re.compile(r"(?<![\w.])([A-Za-z_]\w*)(?!\s*\()")   # a name, not a number or a function
-
-
-def open_params():
-    """Cell parameters used in braces that neither the .subckt line nor a .param
-    of the cell file defines: the bench must give them."""
-    if not CELL.is_file():
-        raise ngrun.SimError(f"{CELL} is not there yet: delay table not made")
-    text = CELL.read_text()
-    defined = set()
-    used = set()
-    for ln in text.splitlines():
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.lower().startswith(".subckt") or s.lower().startswith(".param"):
-            defined |= {m.upper() for m in re.findall(r"(\w+)\s*=", s)}
-        for expr in re.findall(r"\{([^}]*)\}", s):
-            used |= {m.upper() for m in NAME.findall(expr)}
-    open_ = sorted(used - defined)
-    missing = [p for p in open_ if p not in BENCH_PARAMS]
-    if missing:
-        raise ngrun.SimError(f"delay_cell uses {missing} with no default and no bench value")
-    return {p: BENCH_PARAMS[p] for p in open_}
-
-
-def deck(corner, points, given):
+def deck(corner, points):
     temp = ngrun.CORNERS[corner][4]
     vdd = VDD[corner]
     lo, hi = vdd - SWING, vdd
@@ -84,9 +54,6 @@ def deck(corner, points, given):
              f".include {CELL}",
              f".temp {temp:g}",
              f".param iunit={i0 * 1e-6:g} vsgl={v0:g} cadd={c0 * 1e-15:g}"]
-    if given:
-        lines.append(".param " + " ".join(f"{k}={v:g}" for k, v in given.items())
-                     + "   ; open sizes of the cell, bench values")
     lines += [
         f"Vdd vdd 0 {vdd:g}",
         "Iu vdd nb {iunit}                ; fixture: the tail unit's reference",
@@ -163,15 +130,13 @@ def level(t, y, t_end, span=150e-12):
 
 
 def main():
-    given = open_params()
-    if given:
-        print("delay_cell sizes given by the bench: "
-              + ", ".join(f"{k}={v:g}" for k, v in given.items()))
+    if not CELL.is_file():
+        raise ngrun.SimError(f"{CELL} is not there: delay table not made")
     rows = []
     for corner in ngrun.CORNER_ORDER:
         temp = ngrun.CORNERS[corner][4]
         pts = grid(corner)
-        ngrun.run_deck(f"delay_{corner}", deck(corner, pts, given))
+        ngrun.run_deck(f"delay_{corner}", deck(corner, pts))
         for k, (i, v, c) in enumerate(pts):
             dl, sw = measure(ngrun.BUILD / f"delay_{corner}_{k}.dat")
             rows.append([corner, temp, i, v, c, dl, sw])

@@ -33,6 +33,10 @@ _ERROR_MARKS = ("error", "fatal", "singular matrix", "timestep too small",
                 "could not find a valid modelname", "unknown subckt", "no such vector")
 
 
+SETTINGS = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            "set ngbehavior=hsa")
+
+
 class Ngspice:
     """A single ngspice instance (the library holds one circuit at a time)."""
 
@@ -48,6 +52,12 @@ class Ngspice:
         self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, None, None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        # libngspice reads no .spiceinit from the project's root: set what the
+        # sign-off's decks run with (one thread, HSPICE-compatible parsing of
+        # the kit, no model-check stop on the kit's known bad bins), before
+        # any deck is read
+        for setting in SETTINGS:
+            self.cmd(setting)
 
     def _on_char(self, text, _ident, _user):
         line = text.decode(errors="replace")

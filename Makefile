@@ -1,0 +1,45 @@
+# lugsail-ring
+#   make          install what the project needs, then the main job: the VCO at
+#                 typical (band, control for 2.450 GHz, frequency range, current)
+#   make test     the measurement tests, then `signoff run` on each configuration
+#   make tables   remake the sizing tables in sizing/ from ngspice sweeps of the kit
+# The sign-off tool `signoff`, ngspice (with libngspice) and the SKY130 kit at
+# $(PDK_ROOT)/sky130A are tools of the machine; only SIGNOFF PASS is signed off.
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all install check-tools main test pytest signoff tables
+
+all: install main
+
+install: check-tools
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+check-tools:
+	@command -v signoff >/dev/null || { echo "signoff (the sign-off tool) is not installed"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+
+# the main job: band trim and control for 2.450 GHz (carrier), the tuning
+# range (tuning) and the supply current (startup), at the typical corner
+main:
+	signoff sim signoff/lugsail_ring.toml carrier --corner tt
+	signoff sim signoff/lugsail_ring.toml tuning --corner tt
+	signoff sim signoff/lugsail_ring.toml startup --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests sizing
+
+signoff:
+	@for c in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+tables:
+	$(PYTHON) sizing/make_tables.py

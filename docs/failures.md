@@ -1,0 +1,100 @@
+# Design failures
+
+Each failure met while building lugsail-ring: what failed, its cause, its fix.
+Figures name the run that made them; all are schematic simulations (ngspice-45,
+sky130A combined models) unless said otherwise. Dev runs are scratch decks
+outside the repository; sign-off runs are `signoff sim signoff/lugsail_ring.toml
+BENCH --corner C`.
+
+## Ring core and delay cell
+
+1. **Load resistance too high: swing clipped, corners far apart.** First ring
+   (dev sweep, ideal bias, res_high_po w=0.69 l=3.5, about 2.3 kOhm): at ss the
+   differential swing reached 2.1 Vpp and the output low fell to 0.27 V, and
+   f_ff/f_ss was near 1.7 at one code. Cause: I*R of 1.45 V, far above the
+   0.5 to 0.85 V the plan sets, so the pair went into triode and the ring ran
+   bandwidth-limited. Fix: l = 2.2 (1.43 kOhm at tt), I*R 0.91 V at the slow end.
+2. **Triode loads too strong: swing collapse at the fast end.** With the
+   triode load 4x the vtoi diode (W=8) and the diode at 110 uA, the ring's swing
+   fell to zero at tt and ff (dev sweep, ideal bias). Cause: the load
+   conductance at the fast end exceeded the poly's, so stage gain fell below
+   the ring's need. Fix: W = 4 (2x the diode); the fast-end swing at tt is
+   0.68 Vpp (tuning bench, tt 27 C, code 2).
+3. **Band switch in a bad model bin.** An nfet_01v8 L=0.15 W=6 nf=2 (3 um
+   fingers) stopped ngspice at ff 85 C: "u0 at current temperature is not
+   positive" (dev ring run, ff). Cause: that finger width falls in a bin whose
+   mobility goes negative at 85 C. Fix: 4.5 um fingers for every switch.
+4. **Band span too small.** With 8 fF units the span f(code 0)/f(code 7) was
+   1.48 against f_ff/f_ss = 1.61 at code 0, 27 C, 1.8 V (dev ring run, ideal
+   bias), so ff could not be trimmed below 2.38 GHz at 0.4 V. Fix: 11.5 fF
+   units (span 1.68).
+5. **Supply pushing of the ring itself, 200 to 870 MHz/V.** With ideal bias
+   (fixed NB, NC, I_v), the ring at code 2 moved 750 MHz/V from 1.62 to 1.80 V
+   and 194 MHz/V from 1.80 to 1.98 V at tt, 867 MHz/V at ss -40 C (dev ring
+   runs). With an ideal tail current it moved 11 to 20 MHz/V. Cause: the tail
+   stack. The tail node rides VDD one pair Vgs under the inputs, and (a) the
+   long cascode (L=0.5 W=128) put its large drain capacitance there and left
+   saturation at 1.62 V, (b) the pair's body effect grew its Vt with the tail
+   voltage. Fix: the pair's body on its common source (own p-well over deep
+   n-well) and a short cascode (L=0.15 W=32): 28 MHz/V at tt, 100 / 61 MHz/V at
+   ss -40 C (dev ring runs, ideal bias).
+
+## Tail bias and V-to-I converter
+
+6. **Plain-diode IREF reference.** Tail units at Vds 0.25 V carried 17.4 to
+   18.4 uA against the diode's 20 uA (dev operating point). Cause: output
+   conductance at L = 0.5. Fix: a wide-swing reference with its own cascode.
+7. **Resistor-fed NC branch.** At 30 to 46 uA it settled in 4.3 to 7.9 ns; at
+   80 to 130 uA NC followed VDD (0.957 to 1.039 V over 1.62 to 1.98 V, +4% tail
+   current) and the bottom device's margin was 24 mV at ss 85 C. Fix: a
+   VDD-independent mirror for the NC branch plus an enable boost.
+8. **Boost sense replica too narrow.** A 1:8 replica (W = 0.5) had a
+   narrow-width threshold, drew less than its 8 uA pull-up at the final NC, so
+   the boost regulated NC and hunted. Fix: a 1:2 replica.
+9. **NB bump reached NC.** The +48 mV bump on NB at enable passed through the
+   sink mirror 2.7 times larger: 1.12 V overshoot on NC, over 10 ns to settle.
+   Fix: the sink gates take NB through an RC filter, with a charge-cancelling
+   device.
+10. **pfet_01v8 L = 0.5 too weak.** |Vt| about 0.98 V at tt, so its diode needed
+   1.44 V at ss and starved the sink. Fix: L = 0.35.
+11. **IOFS left floating inside vtoi.** VP floated; its bandwidth read 6 MHz.
+    Fix: a metal wire from IOFS to VP inside vtoi.
+12. **VP rested at the leakage level.** With EN low VP sat at VDD - 0.3 V and
+    slewed 0.74 V at enable; IOFS took 4.0 ns, VP 4.4 ns. Fix: a weak keeper
+    holding VP near VDD - |Vt|.
+13. **Keeper of two L = 20 devices in series** failed the ss -40 C operating
+    point ("timestep too small"); L = 40 is beyond the model bins. Fix: one
+    L = 20 device.
+14. **IOFS gated from NB** took 6.4 to 8.9 ns to settle. Fix: gate it from the
+    filtered NB.
+
+## Output buffer
+
+15. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
+    a gain below 1: outputs stuck at every frequency. Cause: Vtn + |Vtp| near
+    VDD. Fix: a 4 kOhm CML load (0.8 V a side) and a 3x wider inverter.
+16. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
+    regular chain's by 40 to 55 mV at ss, and L = 0.35 was slow. Fix: regular
+    devices everywhere with one Wp/Wn ratio.
+17. **Strong cross-coupled inverters** held the latch when the chain's drive was
+    weak (ss, 3.3 GHz): the outputs froze. Fix: a weak latch, a fifth of the
+    third stage.
+18. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
+    even-order distortion from the tail node and uneven chain edges. Fix: the
+    larger swing and the wider converter (51.2%).
+
+## Measurement
+
+19. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+    run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
+    Fix: `frequency` requires 20 mV peak to peak and counts edges with
+    hysteresis; a test holds noise about zero to an error.
+20. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+    capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
+    against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
+21. **Swing overstated in the delay table.** Max - min of the output included
+    overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
+    over the last 150 ps before each edge, with a 2% settling check.
+22. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+    code 0. Fix: the sizing scripts scan the log for error lines and read
+    wrdata strictly.
