@@ -2,8 +2,8 @@
 *
 * Fixtures: EN through 1 kOhm with a 100 ps edge at 1 ns; IREF 20 uA || 1 MOhm ||
 * 1 pF; VCTRL 0.4 V through 10 kOhm with 10 pF to VSS (the slow end, the least
-* current into VP). Loads: one delay cell's 32 unit tails on NB/NC (drains at 1.0 V)
-* and the ring's six triode-load gates on VP (pfet_01v8 L=0.15 W=3).
+* current into VP). Loads: one delay cell's tail on NB/NC (drain at 1.0 V)
+* and the ring's six triode-load gates on VP (pfet_01v8 L=0.15 W=4).
 * nc_settle_ns, iofs_settle_ns, vp_settle_ns: EN at VDD/2 to NC, the IOFS current and
 * VDD - VP staying within 2 % of their final values (the mean over 23 to 24 ns).
 * ibias_ma: tailbias + vtoi VDD current, settled (the same mean); ioff_ua: the same
@@ -23,16 +23,17 @@ xtb vddi 0 en iref nb nc iofst tailbias
 vio iofsv iofst dc 0
 xv vddi 0 en vctrl iofsv vp vtoi
 * the six load gates of the ring on VP
-xg1 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg2 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* one delay cell's tails: 32 unit stacks, drains at 1.0 V
+xg1 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg2 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* one delay cell's tail as drawn in delay_cell (bottom L=0.5 W=128 nf=32 on NB,
+* cascode L=0.15 W=32 nf=8 on NC), drain at 1.0 V
 vtl dt 0 dc 1.0
-xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
-xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
+xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
 .control
 save v(en) v(nc) v(vp) v(vdd) i(vio) i(vip)
 tran 5p 24n

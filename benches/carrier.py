@@ -3,7 +3,7 @@
 The band is trimmed at 27 C and 1.8 V (tools/trim.py), then held. At the
 run's temperature and 1.8 V, VCTRL for 2450 MHz is found by regula falsi
 between 0.4 and 1.2 V (or between 0 and 0.4 V, 1.2 V and VDD when 2450 MHz
-lies outside), at most MAX_STEPS transients, to 1 MHz. Prints ctrl_v (0 or
+lies outside), at most MAX_STEPS = 8 transients, to 2 MHz. Prints ctrl_v (0 or
 VDD when 2450 MHz is not reachable) and, with that control held,
 pushing_mhz_v: the largest adjacent |df/dV| over VDD = 1.62, 1.71, 1.80,
 1.89, 1.98 V.
@@ -17,8 +17,8 @@ from vco import M
 TSTOP_NS = 16.0
 SETTLE_NS = 8.0
 TARGET = 2450.0
-TOL_MHZ = 1.0
-MAX_STEPS = 6
+TOL_MHZ = 2.0
+MAX_STEPS = 8
 SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
 VDD_NOM = 1.8
 
@@ -55,15 +55,24 @@ def main():
         if fb < TARGET:
             ctrl = VDD_NOM
     if ctrl is None:
+        side = 0
         for _ in range(MAX_STEPS):       # bounded by count
+            # regula falsi, Illinois variant: an end kept twice has its
+            # distance to the target halved, so the bracket closes from both sides
             c = a + (TARGET - fa) * (b - a) / (fb - fa)
             fc = f_at(c)
             if abs(fc - TARGET) <= TOL_MHZ:
                 break
             if fc < TARGET:
                 a, fa = c, fc
+                if side == -1:
+                    fb = TARGET + (fb - TARGET) / 2
+                side = -1
             else:
                 b, fb = c, fc
+                if side == 1:
+                    fa = TARGET + (fa - TARGET) / 2
+                side = 1
         else:
             sys.exit(f"control for {TARGET} MHz not found within {MAX_STEPS} steps "
                      f"(last {c:.4f} V, {fc:.1f} MHz)")

@@ -112,17 +112,6 @@ XF{n} {n} 0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 CW{n} {n} 0 3f"""
 
 
-def crossing_slopes(t, y, t_from):
-    """|dy/dt| at every zero crossing of y after t_from (both directions),
-    from the two samples that bracket each crossing."""
-    t, y = M.window(t, y, t_from)
-    a, b = y[:-1], y[1:]
-    idx = np.nonzero(((a < 0) & (b >= 0)) | ((a > 0) & (b <= 0)))[0]
-    if idx.size < 2 * M.MIN_PERIODS:
-        raise M.MeasureError(f"only {idx.size} zero crossings after {t_from:g} s")
-    return np.abs((b[idx] - a[idx]) / (t[idx + 1] - t[idx]))
-
-
 def at_freq(freq, dens, f):
     """A noise density (V or A per rtHz) at f, log-log between sweep points."""
     freq, dens = np.asarray(freq), np.asarray(dens)
@@ -209,7 +198,7 @@ def main():
     kvco = (f_p - f_m) / (2 * DV)
     k_i = (f_ih - f_il) / (2 * DI)
     slopes = np.concatenate([
-        crossing_slopes(w0["time"], w0[f"v(xdut.xcore.x{k}p)"] - w0[f"v(xdut.xcore.x{k}n)"],
+        M.crossing_slopes(w0["time"], w0[f"v(xdut.xcore.x{k}p)"] - w0[f"v(xdut.xcore.x{k}n)"],
                         settle) for k in (1, 2)])
     sr = float(np.mean(slopes))
     swing = min(vco.ring_swings(w0, settle)[:2])

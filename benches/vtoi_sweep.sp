@@ -1,9 +1,9 @@
 * vtoi_sweep: V-to-I current at the tuning ends and the VCTRL-to-VP bandwidth
 *
 * vtoi with its IOFS from tailbias (both listed cells) and, on VP, the six triode
-* load gates of the ring (pfet_01v8 L=0.15 W=3, source and drain at VDD).
+* load gates of the ring (pfet_01v8 L=0.15 W=4, source and drain at VDD).
 * Fixtures: VCTRL from the loop-filter source (10 kOhm, 10 pF to VSS), EN through
-* 1 kOhm, IREF 20 uA || 1 MOhm || 1 pF; NB/NC carry one delay cell's 32 unit tails
+* 1 kOhm, IREF 20 uA || 1 MOhm || 1 pF; NB/NC carry one delay cell's tail
 * with their drains at 1.0 V.
 * iv_lo_ua, iv_hi_ua: the diode current I_v (the vtoi VDD current) at 0.4 and 1.2 V.
 * vp_bw_mhz: -3 dB frequency of v(VP)/v(VCTRL pin), the lower of 0.6 and 0.8 V.
@@ -20,16 +20,17 @@ ccs vctrl 0 10p
 xtb vdd 0 en iref nb nc iofs tailbias
 xv vddv 0 en vctrl iofs vp vtoi
 * the six load gates of the ring on VP
-xg1 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg2 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* one delay cell's tails: 32 unit stacks, drains at 1.0 V
+xg1 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg2 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* one delay cell's tail as drawn in delay_cell (bottom L=0.5 W=128 nf=32 on NB,
+* cascode L=0.15 W=32 nf=8 on NC), drain at 1.0 V
 vtl dt 0 dc 1.0
-xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
-xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=32
+xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
 .control
 * each analysis opens a new plot: carry the figures over as variables
 op

@@ -56,15 +56,19 @@ cwdp dp VSS 1.5f
 cwtail tail VSS 1f
 
 * ---- CML-to-CMOS converter, side P (OUTP), from dp
-* coupling cap: cap_mim_m3_1 W = L = 6.17, 2.0 fF/um^2 * 6.32^2 = 80 fF, about
-* 4 times the inverter input (gates and Miller part) so about 80% of the CML
-* swing reaches xp
-xccp dp xp sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-* self-bias resistor: res_high_po_0p35 L = 60, 60.6 kOhm (717 ohm head + 995
-* ohm/um * (L + 0.247)); high-pass corner (1 + A) / (2 pi Rf C) of the stage
-* 170 MHz at tt (77 MHz ss, 197 MHz ff: stability ac runs), far under 1.9 GHz,
-* with a time constant short enough to settle after enable
-xrfp ap xp VSS sky130_fd_pr__res_high_po_0p35 l=60
+* coupling cap: cap_mim_m3_1 W = L = 5, 2.0 fF/um^2 * 5.15^2 = 53 fF, near 3
+* times the inverter input (gates and Miller part), so about 75% of the CML
+* swing reaches xp; 80 fF (first cut) with 60 kOhm gave a 6 ns recovery after
+* enable at ss, 1.62 V, -40 C (tran runs)
+xccp dp xp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* self-bias resistor: res_high_po_0p35 L = 40, 40.5 kOhm (717 ohm head + 995
+* ohm/um * (L + 0.247)); Rf * (C + Cin) near 3 ns, half the first cut's 60 kOhm
+* and 80 fF, so xp comes back from VDD within about 4 ns of enable at ss (tran
+* runs); 25 kOhm came back in 2 ns but moved the ss duty 1.5 points further
+* from 50% (its large-signal current ripple on xp), so 40 kOhm is kept;
+* loop peaking 0.10 dB tt, 0.08 dB ss, 0.10 dB ff, mid-band 757, 287, 964 MHz
+* (stability deck)
+xrfp ap xp VSS sky130_fd_pr__res_high_po_0p35 l=40
 * self-biased inverter: n 1.8, p 5.4 (regular devices, the chain's ratio, so its
 * trip point is the chain's): at ss, 1.62 V, -40 C it sits near subthreshold and
 * works large-signal, and 0.6 / 1.8 was too weak to swing its output there at
@@ -91,8 +95,8 @@ cwcp cp VSS 1f
 cwop OUTP VSS 3f
 
 * ---- CML-to-CMOS converter, side N (OUTN), from dn: the mirror of side P
-xccn dn xn sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
-xrfn an xn VSS sky130_fd_pr__res_high_po_0p35 l=60
+xccn dn xn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrfn an xn VSS sky130_fd_pr__res_high_po_0p35 l=40
 xm3n an xn fn VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xm4n an xn VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96
 xm5n fn eni VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -3,7 +3,8 @@
 * NB: gate of every tail's bottom device (nfet_01v8 W=4 L=0.5, 20 uA a unit).
 * NC: gate of every tail's cascode (nfet_01v8 W=4 L=0.5); EN low pulls it to VSS,
 *     which cuts every tail and IOFS.
-* IOFS: cascoded half-unit sink (about 9 uA) into the vtoi PMOS diode.
+* IOFS: cascoded two-unit sink (about 40 uA): the cap of the PTAT floor device in
+*     vtoi, which sits in series between the vtoi PMOS diode and this pin.
 * IREF: 20 uA into the pin. The reference stack always conducts, so the pin and NB
 *     never move with EN (design review DR-1).
 *
@@ -84,9 +85,14 @@ xna4 nna EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 as=0.244 ad=0.244 ps=2
 * boost PMOS: with 32 unit tails on NC, NC settles 1.3 to 2.8 ns after EN (bias_enable)
 xmbst NC nh VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 as=0.348 ad=0.348 ps=3.78 pd=3.78
 *
-* --- IOFS: cascoded half unit, 8.0 to 9.1 uA over the corners ----------------------
+* --- IOFS: cascoded two units, the cap of vtoi's PTAT floor ---------------------------
+* Two units (W=8, about 40 uA) and not the former half unit (9 uA): the floor must
+* reach 20 to 25 uA at 85 C at the slow end before the cap, and above VCTRL 0.55 V
+* this fixed 40 uA is part of the fast-end current (tt 140 uA at 1.2 V in all).
+* At the slow end the floor device carries less than the cap and this stack sits in
+* triode with its drain near VSS.
 * bottom gate on nbf, not NB: NB carries the tails' 50 mV enable bump for about
 * 8 ns (to 2 %), which would reach IOFS and VP
-xmob nos nbf VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmoc IOFS NC nos VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmob nos nbf VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmoc IOFS NC nos VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 .ends tailbias

@@ -189,3 +189,18 @@ def test_window_levels_both_orders():
     assert lo == pytest.approx(100 * 0.1 / 1.8, abs=0.1) and hi == pytest.approx(100 * 1.7 / 1.8, abs=0.1)
     lo2, hi2 = m.window_levels(t, 1.8 - v, 1.8, 2e-9)
     assert lo2 == pytest.approx(lo, abs=0.1) and hi2 == pytest.approx(hi, abs=0.1)
+
+
+def test_crossing_slopes_of_a_known_sine():
+    t = np.arange(0, 10e-9, 0.5e-12)
+    f0, a = 2.45e9, 0.4
+    s = m.crossing_slopes(t, a * np.sin(2 * np.pi * f0 * t), 1e-9)
+    assert np.allclose(s, 2 * np.pi * f0 * a, rtol=1e-3)   # a factor of 2 would fail
+    s2 = m.crossing_slopes(t, a * np.sin(2 * np.pi * 2 * f0 * t), 1e-9)
+    assert np.median(s2) / np.median(s) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_crossing_slopes_refuses_a_short_record():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(m.MeasureError):
+        m.crossing_slopes(t, np.sin(2 * np.pi * 2.45e9 * t), 0.0)

@@ -148,6 +148,18 @@ def duty_cycle(t, v_side, vdd, t_settle, min_periods=MIN_PERIODS):
     return 100.0 * float(np.mean(highs))
 
 
+def crossing_slopes(t, y, t_from):
+    """|dy/dt| (V/s) at every zero crossing of y after t_from, rising and
+    falling, from the two samples that bracket each crossing; at least
+    2 * MIN_PERIODS crossings."""
+    t, y = window(t, y, t_from)
+    a, b = y[:-1], y[1:]
+    idx = np.nonzero(((a < 0) & (b >= 0)) | ((a > 0) & (b <= 0)))[0]
+    if idx.size < 2 * MIN_PERIODS:
+        raise MeasureError(f"only {idx.size} zero crossings after {t_from:g} s")
+    return np.abs((b[idx] - a[idx]) / (t[idx + 1] - t[idx]))
+
+
 def time_share_high(t, v_side, vdd, t_from):
     """Share (%) of the time after t_from that a side spends above VDD/2.
 

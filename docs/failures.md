@@ -83,18 +83,60 @@ BENCH --corner C`.
     even-order distortion from the tail node and uneven chain edges. Fix: the
     larger swing and the wider converter (51.2%).
 
+19. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
+    IP draw 4.029 mA at tt, 1.2 V, code 0 against the 4.0 mA row (`signoff sim
+    ... startup --corner tt`). Cause: its last stage's C*V*f into the load
+    (0.98 mA of 1.84 mA at 3.4 GHz). Not yet fixed in the buffer: with the
+    short ring cascode the tails carry 0.585 mA, which brought the IP to
+    3.82 mA; the buffer still takes 1.84 mA at 3.4 GHz against its 1.6 mA budget.
+20. **Three inverters instead of four** in the converter chain gave 1.63 mA at
+    tt but stuck at ss 2.45 GHz: the larger second stage loaded the self-biased
+    stage, whose output fell to 0.6 to 0.9 Vpp. Fix: four inverters, light
+    second stage.
+21. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
+    reached 66% of VDD, duty 34%. Dropped.
+22. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
+    only 88% of VDD: its trip point sat below the self-biased stage's. Fix:
+    Wp/Wn = 3 in every stage.
+23. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
+    Reverted.
+24. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
+    rail-to-rail output drives current ripple through Rf onto the input.
+    Fix: 40.5 kOhm.
+25. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
+    with 80 fF and 60 kOhm (the input recovers from VDD through Rf*C). Fix:
+    53 fF and 40.5 kOhm, about 3 ns.
+26. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
+    is about VDD, the chain's signals are sine-like and their average drifts,
+    so the last stage stops switching (dev buffer bench, sine input).
+
 ## Measurement
 
-19. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+27. **Noise taken for oscillation.** A ring whose tails were off (a first dev
     run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
     Fix: `frequency` requires 20 mV peak to peak and counts edges with
     hysteresis; a test holds noise about zero to an error.
-20. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+28. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
     capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
     against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
-21. **Swing overstated in the delay table.** Max - min of the output included
+29. **Swing overstated in the delay table.** Max - min of the output included
     overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
     over the last 150 ps before each edge, with a 2% settling check.
-22. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+30. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
     code 0. Fix: the sizing scripts scan the log for error lines and read
     wrdata strictly.
+31. **libngspice ran without the sign-off's settings.** Command benches drive
+    ngspice through libngspice from the project's root, where no .spiceinit is
+    read: no ngbehavior=hsa, no num_threads=1, and the model check stopped ss
+    runs on a kit bin with a negative Pclm (vtoi keeper, L=20 W=0.42). Fix:
+    tools/spice.py sets the same five options before any deck is read.
+32. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
+    circuit"): ngspice names sources in lower case. Fix: lower-case names and
+    the noise bench fails on any "not in circuit", "aborted" or "without
+    convergence" line.
+33. **Device noise shares missed the MOS devices**, whose vectors are named
+    onoise.m...; fix: totals by name prefix.
+34. **Carrier search did not close.** Plain regula falsi kept one end and
+    stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
+    Fix: the Illinois variant, 8 steps, 2 MHz.
+
