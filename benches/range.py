@@ -2,14 +2,16 @@
 0 to VDD control range, at band codes 0 and 7 (a PLL that slews to a rail
 must come back). Prints osc_all = 1 when both outputs swing rail to rail
 (below 10% and above 90% of VDD) at every point, else 0, and monotonic = 1
-when f rises with VCTRL at each code, else 0.
+when f rises with VCTRL at each code, else 0. The transient is 24 ns, 16 ns
+after settling, so that the slowest point (about 1.2 GHz at ss, code 7)
+still gives more than the 10 periods a frequency needs.
 """
 import sys
 
 import vco
 from vco import M
 
-TSTOP_NS = 16.0
+TSTOP_NS = 24.0
 SETTLE_NS = 8.0
 
 
@@ -25,8 +27,9 @@ def main():
             ok = M.rail_to_rail(w["time"], w["v(outp)"], w["v(outn)"], vdd, SETTLE_NS * 1e-9)
             try:
                 f = vco.ring_frequency_mhz(w, SETTLE_NS * 1e-9)
-            except M.MeasureError:
+            except M.MeasureError as exc:
                 f, ok = None, False
+                print(f"# code {code}, VCTRL {vctrl:.2f} V: no ring frequency: {exc}")
             print(f"# code {code}, VCTRL {vctrl:.2f} V: f {f} MHz, rail to rail {ok}")
             osc &= int(ok)
             freqs.append(f)

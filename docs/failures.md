@@ -68,75 +68,92 @@ BENCH --corner C`.
 14. **IOFS gated from NB** took 6.4 to 8.9 ns to settle. Fix: gate it from the
     filtered NB.
 
+15. **Temperature drift of 8.4 to 9.5% at fixed control** (tuning bench, all
+    corners, first-cut vtoi): the ring slows with temperature (poly +6.5% over
+    -40..85 C, mobility), and I_v at 0.4 V rose only 8.2 to 10.7 uA. A wide
+    degenerated lvt V-to-I device as the temperature source did not help
+    (spread 10.6 -> 10.1%, TR down to 12..18%): the degeneration cancels the
+    weak-inversion rise. Fix: an undegenerated lvt floor device in weak
+    inversion at 0.4 V, capped by the IOFS sink (40 uA): spread 6.6 to 7.9%
+    at every corner and supply, TR 26 to 36% at tt and ff (helper's core
+    bench, schematic).
+16. **False state of an L=20 keeper at ss.** After a transient operating point
+    the nfet_01v8 L=20 W=0.42 keeper carried 192 uA with its gate at 0 V and
+    pulled VP to 0.11 V (3669 MHz at ss 1.8 V -40 C, 0.8 V; "Transient op"
+    failure at 1.4 V); the kit bin has a negative Pclm at ss. Fix: L=4.
+17. **The wide floor device slows enable (open).** Its 480 um of width loads VP
+    and IOFS: VP settles 7 to 12 ns after EN (budget 4 ns) and the VCTRL-to-VP
+    bandwidth has no -3 dB point (bias_enable, vtoi_sweep dev runs).
+
 ## Output buffer
 
-15. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
+18. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
     a gain below 1: outputs stuck at every frequency. Cause: Vtn + |Vtp| near
     VDD. Fix: a 4 kOhm CML load (0.8 V a side) and a 3x wider inverter.
-16. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
+19. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
     regular chain's by 40 to 55 mV at ss, and L = 0.35 was slow. Fix: regular
     devices everywhere with one Wp/Wn ratio.
-17. **Strong cross-coupled inverters** held the latch when the chain's drive was
+20. **Strong cross-coupled inverters** held the latch when the chain's drive was
     weak (ss, 3.3 GHz): the outputs froze. Fix: a weak latch, a fifth of the
     third stage.
-18. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
+21. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
     even-order distortion from the tail node and uneven chain edges. Fix: the
     larger swing and the wider converter (51.2%).
 
-19. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
+22. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
     IP draw 4.029 mA at tt, 1.2 V, code 0 against the 4.0 mA row (`signoff sim
     ... startup --corner tt`). Cause: its last stage's C*V*f into the load
     (0.98 mA of 1.84 mA at 3.4 GHz). Not yet fixed in the buffer: with the
     short ring cascode the tails carry 0.585 mA, which brought the IP to
     3.82 mA; the buffer still takes 1.84 mA at 3.4 GHz against its 1.6 mA budget.
-20. **Three inverters instead of four** in the converter chain gave 1.63 mA at
+23. **Three inverters instead of four** in the converter chain gave 1.63 mA at
     tt but stuck at ss 2.45 GHz: the larger second stage loaded the self-biased
     stage, whose output fell to 0.6 to 0.9 Vpp. Fix: four inverters, light
     second stage.
-21. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
+24. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
     reached 66% of VDD, duty 34%. Dropped.
-22. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
+25. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
     only 88% of VDD: its trip point sat below the self-biased stage's. Fix:
     Wp/Wn = 3 in every stage.
-23. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
+26. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
     Reverted.
-24. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
+27. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
     rail-to-rail output drives current ripple through Rf onto the input.
     Fix: 40.5 kOhm.
-25. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
+28. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
     with 80 fF and 60 kOhm (the input recovers from VDD through Rf*C). Fix:
     53 fF and 40.5 kOhm, about 3 ns.
-26. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
+29. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
     is about VDD, the chain's signals are sine-like and their average drifts,
     so the last stage stops switching (dev buffer bench, sine input).
 
 ## Measurement
 
-27. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+30. **Noise taken for oscillation.** A ring whose tails were off (a first dev
     run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
     Fix: `frequency` requires 20 mV peak to peak and counts edges with
     hysteresis; a test holds noise about zero to an error.
-28. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+31. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
     capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
     against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
-29. **Swing overstated in the delay table.** Max - min of the output included
+32. **Swing overstated in the delay table.** Max - min of the output included
     overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
     over the last 150 ps before each edge, with a 2% settling check.
-30. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+33. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
     code 0. Fix: the sizing scripts scan the log for error lines and read
     wrdata strictly.
-31. **libngspice ran without the sign-off's settings.** Command benches drive
+34. **libngspice ran without the sign-off's settings.** Command benches drive
     ngspice through libngspice from the project's root, where no .spiceinit is
     read: no ngbehavior=hsa, no num_threads=1, and the model check stopped ss
     runs on a kit bin with a negative Pclm (vtoi keeper, L=20 W=0.42). Fix:
     tools/spice.py sets the same five options before any deck is read.
-32. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
+35. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
     circuit"): ngspice names sources in lower case. Fix: lower-case names and
     the noise bench fails on any "not in circuit", "aborted" or "without
     convergence" line.
-33. **Device noise shares missed the MOS devices**, whose vectors are named
+36. **Device noise shares missed the MOS devices**, whose vectors are named
     onoise.m...; fix: totals by name prefix.
-34. **Carrier search did not close.** Plain regula falsi kept one end and
+37. **Carrier search did not close.** Plain regula falsi kept one end and
     stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
     Fix: the Illinois variant, 8 steps, 2 MHz.
 
