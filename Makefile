@@ -3,6 +3,8 @@
 #                 typical (band, control for 2.450 GHz, frequency range, current)
 #   make test     the measurement tests, then `signoff run` on each configuration
 #   make tables   remake the sizing tables in sizing/ from ngspice sweeps of the kit
+#   make plan     the band bank's figures for the frequency plan, at each corner
+#   make curves   the tuning curves at tt; make plots draws docs/tuning_tt.png
 # The sign-off tool `signoff`, ngspice (with libngspice) and the SKY130 kit at
 # $(PDK_ROOT)/sky130A are tools of the machine; only SIGNOFF PASS is signed off.
 
@@ -10,7 +12,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install check-tools main test pytest signoff tables
+.PHONY: all install check-tools main test pytest signoff tables plan curves plots
 
 all: install main
 
@@ -43,3 +45,16 @@ signoff:
 
 tables:
 	$(PYTHON) sizing/make_tables.py
+
+# the frequency plan's bank figures (span, first step, f at code 4) at each
+# corner; recorded in the README
+plan:
+	for c in tt ss ff; do signoff sim signoff/lugsail_ring.toml plan --corner $$c --out build/dev/plan_$$c || exit 1; done
+
+# the datasheet's tuning curves at tt (72 transients), then the plot
+curves:
+	signoff sim signoff/lugsail_ring.toml curves --corner tt --out build/dev/curves
+
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) docs/plots.py

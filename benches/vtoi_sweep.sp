@@ -5,7 +5,8 @@
 * Fixtures: VCTRL from the loop-filter source (10 kOhm, 10 pF to VSS), EN through
 * 1 kOhm, IREF 20 uA || 1 MOhm || 1 pF; NB/NC carry one delay cell's tail
 * with their drains at 1.0 V.
-* iv_lo_ua, iv_hi_ua: the diode current I_v (the vtoi VDD current) at 0.4 and 1.2 V.
+* iv_lo_ua, iv_hi_ua: the vtoi VDD current (I_v, its folded input branches and its
+* reference) at 0.4 and 1.2 V.
 * vp_bw_mhz: -3 dB frequency of v(VP)/v(VCTRL pin), the lower of 0.6 and 0.8 V.
 vdd vdd 0 dc {vdd}
 vvi vdd vddv dc 0
@@ -40,24 +41,36 @@ alter vcs dc=1.2
 op
 let ivh = i(vvi)*1e6
 set ivhi = $&ivh
-* bandwidth at 0.6 and 0.8 V, where the V-to-I device is saturated; near 0.4 V it
-* is near cut-off and at 1.2 V (ss, tt) near triode, and there its small DC gain is
-* exceeded by gate-capacitance feedthrough at every frequency, so no -3 dB point
-* exists
+* bandwidth at 0.6 and 0.8 V, the middle of the control range; at 0.4 V the floor
+* device is in weak inversion and from about 1.1 V the clamp holds I_v, so the DC
+* gain there is small and a -3 dB point says little
 set bwmin = 1e12
+set bwok = 1
 foreach vc 0.6 0.8
   alter vcs dc=$vc
   op
   ac dec 40 1e5 1e11
   let g = abs(v(vp)/v(vctrl))
   let g3 = g[0]/sqrt(2)
+  * a failed meas keeps the old value: -1 marks "no -3 dB point"
+  let bwx = -1
   meas ac bwx when g=g3 fall=1
-  let bwm = min(bwx, $bwmin)
-  set bwmin = $&bwm
+  if bwx < 0
+    set bwok = 0
+  else
+    let bwm = min(bwx, $bwmin)
+    set bwmin = $&bwm
+  end
 end
-let bw = $bwmin/1e6
 echo "iv_lo_ua = $ivlo"
 echo "iv_hi_ua = $ivhi"
-echo "vp_bw_mhz = $&bw"
+* the figure is printed only when both points have a -3 dB frequency, so a
+* missing point fails the row instead of reading as a number
+if $bwok = 1
+  let bw = $bwmin/1e6
+  echo "vp_bw_mhz = $&bw"
+else
+  echo "vtoi_sweep: no -3 dB point at VCTRL 0.6 or 0.8 V, vp_bw_mhz not measured"
+end
 .endc
 .end

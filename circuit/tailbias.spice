@@ -3,8 +3,8 @@
 * NB: gate of every tail's bottom device (nfet_01v8 W=4 L=0.5, 20 uA a unit).
 * NC: gate of every tail's cascode (nfet_01v8 W=4 L=0.5); EN low pulls it to VSS,
 *     which cuts every tail and IOFS.
-* IOFS: cascoded two-unit sink (about 40 uA): the cap of the PTAT floor device in
-*     vtoi, which sits in series between the vtoi PMOS diode and this pin.
+* IOFS: cascoded quarter-unit sink (about 4.4 uA): the reference current of vtoi,
+*     which copies it into its floor cap and fast-end clamp.
 * IREF: 20 uA into the pin. The reference stack always conducts, so the pin and NB
 *     never move with EN (design review DR-1).
 *
@@ -85,14 +85,19 @@ xna4 nna EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 as=0.244 ad=0.244 ps=2
 * boost PMOS: with 32 unit tails on NC, NC settles 1.3 to 2.8 ns after EN (bias_enable)
 xmbst NC nh VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 as=0.348 ad=0.348 ps=3.78 pd=3.78
 *
-* --- IOFS: cascoded two units, the cap of vtoi's PTAT floor ---------------------------
-* Two units (W=8, about 40 uA) and not the former half unit (9 uA): the floor must
-* reach 20 to 25 uA at 85 C at the slow end before the cap, and above VCTRL 0.55 V
-* this fixed 40 uA is part of the fast-end current (tt 140 uA at 1.2 V in all).
-* At the slow end the floor device carries less than the cap and this stack sits in
-* triode with its drain near VSS.
-* bottom gate on nbf, not NB: NB carries the tails' 50 mV enable bump for about
-* 8 ns (to 2 %), which would reach IOFS and VP
-xmob nos nbf VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmoc IOFS NC nos VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* --- IOFS: a quarter unit, cascoded: the reference current of vtoi ------------------
+* vtoi turns this sink into its own NMOS bias (the floor cap and the fast-end clamp),
+* so its value sets the fast end of the tuning curve. A quarter unit (about 4.3 uA)
+* keeps that reference branch small; made of four unit devices in series (W=4 L=0.5
+* each, gates on nbf), it copies IREF/4 within 2 % at every corner and temperature,
+* where a single narrow W=1 device gave 3.4 (ss) to 4.3 uA (ff) (dev op runs).
+* Bottom gates on nbf, not NB: NB carries the tails' 50 mV enable bump for about
+* 8 ns (to 2 %), which would reach IOFS and VP.
+xmo1 nos nbf no2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmo2 no2 nbf no3 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmo3 no3 nbf no4 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmo4 no4 nbf VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* cascode, gate NC: holds the stack's drain near the reference's, and EN low (NC at
+* VSS) cuts IOFS with every tail
+xmoc IOFS NC nos VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends tailbias

@@ -127,33 +127,51 @@ BENCH --corner C`.
     is about VDD, the chain's signals are sine-like and their average drifts,
     so the last stage stops switching (dev buffer bench, sine input).
 
+30. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
+    5 uA at ss (85 uA at tt, 245 uA at ff), so it switches only large-signal
+    and needs swing on its input; the CML load pole (about 4.5 kOhm, 20 fF,
+    near 1.8 GHz) cut that swing to 0.70 Vpp at 3.1 GHz. Fix: 240 uA CML tail.
+31. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
+    with the 1.8/5.4 self-biased stage into 0.8/2.4, 16 to 29% with 1.2/3.6
+    next: the self-biased stage's fanout with the weak ss pfet. Fix: 2.4/7.2
+    into 1.2/3.6.
+32. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
+    reached 91% of VDD at 3.1 GHz and 3/9 only 77%. Fix: 4/13.
+33. **Separately biased n and p gates** (two caps, replica bias): rails at ss
+    but duty 28 to 42% at ss, 55 to 68% at tt; nothing holds the stage's
+    output average. Rejected.
+34. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
+    duty at tt and ff. Rejected.
+35. **A second AC-coupled self-biased stage, or a latch on its output**: the
+    chain stuck or latched at ss. Rejected.
+
 ## Measurement
 
-30. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+36. **Noise taken for oscillation.** A ring whose tails were off (a first dev
     run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
     Fix: `frequency` requires 20 mV peak to peak and counts edges with
     hysteresis; a test holds noise about zero to an error.
-31. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+37. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
     capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
     against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
-32. **Swing overstated in the delay table.** Max - min of the output included
+38. **Swing overstated in the delay table.** Max - min of the output included
     overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
     over the last 150 ps before each edge, with a 2% settling check.
-33. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+39. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
     code 0. Fix: the sizing scripts scan the log for error lines and read
     wrdata strictly.
-34. **libngspice ran without the sign-off's settings.** Command benches drive
+40. **libngspice ran without the sign-off's settings.** Command benches drive
     ngspice through libngspice from the project's root, where no .spiceinit is
     read: no ngbehavior=hsa, no num_threads=1, and the model check stopped ss
     runs on a kit bin with a negative Pclm (vtoi keeper, L=20 W=0.42). Fix:
     tools/spice.py sets the same five options before any deck is read.
-35. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
+41. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
     circuit"): ngspice names sources in lower case. Fix: lower-case names and
     the noise bench fails on any "not in circuit", "aborted" or "without
     convergence" line.
-36. **Device noise shares missed the MOS devices**, whose vectors are named
+42. **Device noise shares missed the MOS devices**, whose vectors are named
     onoise.m...; fix: totals by name prefix.
-37. **Carrier search did not close.** Plain regula falsi kept one end and
+43. **Carrier search did not close.** Plain regula falsi kept one end and
     stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
     Fix: the Illinois variant, 8 steps, 2 MHz.
 
