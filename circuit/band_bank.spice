@@ -6,12 +6,13 @@
 * VDD - Vt, so the switch's drain junction is reverse biased and small.
 * Ports: N VSS B2 B1 B0 B2B B1B B0B
 .subckt band_bank N VSS B2 B1 B0 B2B B1B B0B
-* Cu: 2.4 x 2.4 um MIM = 11.5 fF at tt (2.000 fF/um2 + 0.152 fF/um, sizing passives
-* table): a span f(code 0)/f(code 7) near 1.75 >= 1.05 x f_ff/f_ss = 1.69 at 27 C
-* (ring dev sweep at 27 C, 1.8 V: f_ff/f_ss = 1.61 at code 0)
-XC0 N S0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
-XC1 N S1 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=4.8
-XC2 N S2 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+* Cu: 2.17 x 2.17 um MIM = 9.4 fF at tt (2.000 fF/um2, sizing passives table),
+* scaled with the node capacitance when the loads went to 1.75 kohm: a span
+* f(code 0)/f(code 7) >= 1.05 x f_ff/f_ss at one code, 27 C (frequency plan;
+* measured figures in the README)
+XC0 N S0 sky130_fd_pr__cap_mim_m3_1 W=2.17 L=2.17
+XC1 N S1 sky130_fd_pr__cap_mim_m3_1 W=2.17 L=4.34
+XC2 N S2 sky130_fd_pr__cap_mim_m3_1 W=4.34 L=4.34
 * switches: Ron x C about 12 ps for each bit (Ron about 1.5 kohm um at 1.8 V gate,
 * 4.5 um for 11.5 fF); fingers of 4.5 um (a 3 um finger of a W=6 nf=2 device
 * falls in a bin whose u0 goes negative at ff 85 C)

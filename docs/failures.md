@@ -85,93 +85,113 @@ BENCH --corner C`.
     and IOFS: VP settles 7 to 12 ns after EN (budget 4 ns) and the VCTRL-to-VP
     bandwidth has no -3 dB point (bias_enable, vtoi_sweep dev runs).
 
+18. **Fast end followed process.** I_v at 1.2 V was 166 uA at ff, 140 at tt,
+    97 at ss 1.62 V; with the stronger ff pfet the ring's swing at ff 85 C fell
+    to 0.22 Vpp (`signoff run`, tuning ff). Fix: I_v = 16 x a small folded
+    current I_b whose linear part is clamped by a copy of IOFS (IREF-based):
+    117 to 126 uA at 1.2 V over corners and temperatures (dev op runs); ff
+    swing 0.41 Vpp, still under the row (tuning ff, helper's run).
+19. **Dev operating points without hsa.** Mirror and clamp currents read 15
+    to 25% off from what the sign-off sees (I_v at 1.2 V: 131 against 107 uA).
+    Fix: a .spiceinit in every run folder.
+20. **A single W=1 L=0.5 quarter-unit IOFS** gave 3.4 uA at ss, 4.3 at ff. Fix:
+    four unit devices in series, 4.19 to 4.34 uA everywhere.
+21. **PMOS copy with a self-cascode against a plain diode** sat in triode: 75 to
+    88% of the reference. Fix: self-cascoded pairs on both sides.
+22. **Unequal finger widths** (2.8 um diode against 2 um sink fingers) put the
+    copies 9% apart between ss and ff. Fix: one 2 um finger everywhere.
+23. **Slow enable at the slow end (open).** The folded chain at 1/16 current
+    recharges its nodes from 0.1 to 3 uA: VP settles 17 to 22 ns after EN at
+    0.4 V (budget 4 ns), and the VCTRL-to-VP bandwidth is 33 to 44 MHz
+    (budget 50 MHz) (bias_enable, vtoi_sweep dev runs).
+
 ## Output buffer
 
-18. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
+24. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
     a gain below 1: outputs stuck at every frequency. Cause: Vtn + |Vtp| near
     VDD. Fix: a 4 kOhm CML load (0.8 V a side) and a 3x wider inverter.
-19. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
+25. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
     regular chain's by 40 to 55 mV at ss, and L = 0.35 was slow. Fix: regular
     devices everywhere with one Wp/Wn ratio.
-20. **Strong cross-coupled inverters** held the latch when the chain's drive was
+26. **Strong cross-coupled inverters** held the latch when the chain's drive was
     weak (ss, 3.3 GHz): the outputs froze. Fix: a weak latch, a fifth of the
     third stage.
-21. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
+27. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
     even-order distortion from the tail node and uneven chain edges. Fix: the
     larger swing and the wider converter (51.2%).
 
-22. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
+28. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
     IP draw 4.029 mA at tt, 1.2 V, code 0 against the 4.0 mA row (`signoff sim
     ... startup --corner tt`). Cause: its last stage's C*V*f into the load
     (0.98 mA of 1.84 mA at 3.4 GHz). Not yet fixed in the buffer: with the
     short ring cascode the tails carry 0.585 mA, which brought the IP to
     3.82 mA; the buffer still takes 1.84 mA at 3.4 GHz against its 1.6 mA budget.
-23. **Three inverters instead of four** in the converter chain gave 1.63 mA at
+29. **Three inverters instead of four** in the converter chain gave 1.63 mA at
     tt but stuck at ss 2.45 GHz: the larger second stage loaded the self-biased
     stage, whose output fell to 0.6 to 0.9 Vpp. Fix: four inverters, light
     second stage.
-24. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
+30. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
     reached 66% of VDD, duty 34%. Dropped.
-25. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
+31. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
     only 88% of VDD: its trip point sat below the self-biased stage's. Fix:
     Wp/Wn = 3 in every stage.
-26. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
+32. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
     Reverted.
-27. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
+33. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
     rail-to-rail output drives current ripple through Rf onto the input.
     Fix: 40.5 kOhm.
-28. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
+34. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
     with 80 fF and 60 kOhm (the input recovers from VDD through Rf*C). Fix:
     53 fF and 40.5 kOhm, about 3 ns.
-29. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
+35. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
     is about VDD, the chain's signals are sine-like and their average drifts,
     so the last stage stops switching (dev buffer bench, sine input).
 
-30. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
+36. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
     5 uA at ss (85 uA at tt, 245 uA at ff), so it switches only large-signal
     and needs swing on its input; the CML load pole (about 4.5 kOhm, 20 fF,
     near 1.8 GHz) cut that swing to 0.70 Vpp at 3.1 GHz. Fix: 240 uA CML tail.
-31. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
+37. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
     with the 1.8/5.4 self-biased stage into 0.8/2.4, 16 to 29% with 1.2/3.6
     next: the self-biased stage's fanout with the weak ss pfet. Fix: 2.4/7.2
     into 1.2/3.6.
-32. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
+38. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
     reached 91% of VDD at 3.1 GHz and 3/9 only 77%. Fix: 4/13.
-33. **Separately biased n and p gates** (two caps, replica bias): rails at ss
+39. **Separately biased n and p gates** (two caps, replica bias): rails at ss
     but duty 28 to 42% at ss, 55 to 68% at tt; nothing holds the stage's
     output average. Rejected.
-34. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
+40. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
     duty at tt and ff. Rejected.
-35. **A second AC-coupled self-biased stage, or a latch on its output**: the
+41. **A second AC-coupled self-biased stage, or a latch on its output**: the
     chain stuck or latched at ss. Rejected.
 
 ## Measurement
 
-36. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+42. **Noise taken for oscillation.** A ring whose tails were off (a first dev
     run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
     Fix: `frequency` requires 20 mV peak to peak and counts edges with
     hysteresis; a test holds noise about zero to an error.
-37. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+43. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
     capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
     against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
-38. **Swing overstated in the delay table.** Max - min of the output included
+44. **Swing overstated in the delay table.** Max - min of the output included
     overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
     over the last 150 ps before each edge, with a 2% settling check.
-39. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+45. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
     code 0. Fix: the sizing scripts scan the log for error lines and read
     wrdata strictly.
-40. **libngspice ran without the sign-off's settings.** Command benches drive
+46. **libngspice ran without the sign-off's settings.** Command benches drive
     ngspice through libngspice from the project's root, where no .spiceinit is
     read: no ngbehavior=hsa, no num_threads=1, and the model check stopped ss
     runs on a kit bin with a negative Pclm (vtoi keeper, L=20 W=0.42). Fix:
     tools/spice.py sets the same five options before any deck is read.
-41. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
+47. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
     circuit"): ngspice names sources in lower case. Fix: lower-case names and
     the noise bench fails on any "not in circuit", "aborted" or "without
     convergence" line.
-42. **Device noise shares missed the MOS devices**, whose vectors are named
+48. **Device noise shares missed the MOS devices**, whose vectors are named
     onoise.m...; fix: totals by name prefix.
-43. **Carrier search did not close.** Plain regula falsi kept one end and
+49. **Carrier search did not close.** Plain regula falsi kept one end and
     stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
     Fix: the Illinois variant, 8 steps, 2 MHz.
 
