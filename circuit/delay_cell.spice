@@ -10,8 +10,8 @@
 * the drawn core): no body effect, so the tail node rides VDD one Vgs under
 * the inputs without Vt growing with it; halves the ring's supply pushing at
 * 1.8 to 1.98 V (dev ring run, ideal bias, tt: 194 -> 83 MHz/V)
-XM1 OUTN INP TAIL TAIL sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM1 OUTN INP TAIL TAIL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * tail: 32 units of the bias current (20 uA a unit) = 0.64 mA.
 * Bottom: 32 units of nfet_01v8 L=0.5 W=4 (gate NB), one device of 32 fingers,
 * so it copies the reference's unit.
@@ -22,14 +22,14 @@ XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 
 * device; tt 28 MHz/V). Its source sits NC - Vgs above VSS, 0.09 V over the
 * bottom device's Vdsat at tt (dev operating point)
 XM3 TAIL NC MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
-XM4 MID NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+XM4 MID NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=112 nf=28 ad=16.24 as=17.4 pd=128.03 ps=137.31
 * loads: res_high_po w=0.69 l=2.7 = 1.75 kohm at tt 27 C (18 ohm + 640 ohm/um,
 * dev run of the kit's scalable model): I*R about 1.0 V at the slow end of tt;
 * l=2.2 left the ring's swing at ff 85 C, VCTRL 1.2 V at 0.41 Vpp (tuning ff),
 * l=2.7 with less node capacitance gives 0.51 Vpp (tuning ff, schematic);
 * body on VSS (the substrate under the poly)
-XR1 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=2.7
-XR2 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=2.7
+XR1 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=3.09
+XR2 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=3.09
 * triode loads, gate VP: pfet_01v8 L=0.15 W=4 = 2x the vtoi diode (W=2), so the
 * load conductance follows the V-to-I current; at 110 uA it adds about 30% of
 * the poly conductance at tt (ring dev sweep, ideal bias)

@@ -18,12 +18,12 @@ XB3N X3N VSS B2 B1 B0 B2B B1B B0B band_bank
 * fixed node capacitance: MIM 4.1 x 4.1 um = 34 fF (2.0 fF/um2), sets C0 and
 * so the band centre: with the 1.75 kohm loads the trim lands on code 2 at tt,
 * 0 at ss and 6 at ff (tuning bench, schematic)
-XF1P X1P VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1
-XF1N X1N VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1
-XF2P X2P VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1
-XF2N X2N VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1
-XF3P X3P VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1
-XF3N X3N VSS sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4.1
+XF1P X1P VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
+XF1N X1N VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
+XF2P X2P VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
+XF2N X2N VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
+XF3P X3P VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
+XF3N X3N VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 * local B inverters (B-bar lines for the pull-ups), minimum devices
 XIN0 B0B B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP0 B0B B0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -66,7 +66,7 @@ xmpc nh1 gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2.4 as=0.696 ad=0.696 ps=5.
 * NC diode: at 80 uA its Vgs is near the pin voltage P (Vov about 0.38 V), NC
 * 0.99 to 1.07 V over the corners; L=1 keeps that Vov with a small area; its 1/gm
 * sets the final settling
-xmd  NC NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=3.2 as=0.928 ad=0.928 ps=6.98 pd=6.98
+xmd  NC NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.2 as=0.638 ad=0.638 ps=4.98 pd=4.98
 * EN low pulls NC to VSS
 xmpdn NC enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 *
@@ -74,7 +74,7 @@ xmpdn NC enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 
 * sense: 1:2 replica of the NC diode (40 uA at the final NC) against the 8 uA copy;
 * nh1 falls when NC is about 0.15 V below its final value, which leaves for the
 * hand-over delay (0.1 ns at 1 V/ns) and keeps nh1 firmly low once settled
-xmi  nh1 NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.6 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xmi  nh1 NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.1 as=0.319 ad=0.319 ps=3.2 pd=3.2
 * EN low holds nh1 high (the 8 uA copy is off then)
 xmhp nh1 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * nh = NAND(EN, nh1): low only while enabled and NC below its target

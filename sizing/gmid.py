@@ -21,6 +21,7 @@ VDS = 0.6
 DEVICES = [
     ("nfet_01v8", 0.15),
     ("nfet_01v8", 0.5),
+    ("nfet_01v8_lvt", 0.15),
     ("nfet_01v8_lvt", 0.5),
     ("pfet_01v8", 0.15),
     ("pfet_01v8", 0.5),
