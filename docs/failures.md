@@ -39,36 +39,70 @@ BENCH --corner C`.
    n-well) and a short cascode (L=0.15 W=32): 28 MHz/V at tt, 100 / 61 MHz/V at
    ss -40 C (dev ring runs, ideal bias).
 
+6. **Supply pushing of the whole IP, 103 to 266 MHz/V** (`signoff run`, carrier,
+   with 1.75 kOhm loads; worst ss -40 C). A dev run of the whole IP with VP, NB
+   and NC in turn held by ideal sources split the 1.62 -> 1.80 V slope: at ss
+   -40 C the ring alone 160 MHz/V, vtoi 28, NB/NC 41; at tt the ring 36, vtoi
+   67, NC 22; at ff 85 C the ring -16, vtoi 107. Causes: (a) vtoi's PMOS copies
+   had outputs whose Vsd moved 1:1 with VDD (I_v +6.6 % over 1.62 to 1.98 V at
+   tt, 0.75 V); (b) at ss -40 C, 1.62 V the regular-Vt pair (Vgs about 0.8 V)
+   left the tail node at 0.37 V (0.29 V at its lowest) and MID at 0.12 V, so
+   the cascode and the bottom device were both near triode; the larger loads
+   (more swing) made this worse than the 61 to 100 MHz/V of note 5. Fix: the
+   pair in nfet_01v8_lvt and NC 0.1 V higher (ring alone at ss -40 C: 77 MHz/V,
+   same dev run), and cascoded vtoi copies (note 30): 17.5 MHz/V at tt,
+   68.9 at ss -40 C, 2.4 at ff 85 C (carrier tt, ss at -40 C, ff; dev runs).
+7. **NC raised with the regular pair.** NC +0.08 V with the nfet_01v8 pair
+   made the ring alone push 259 MHz/V at ss -40 C (dev run, ideal bias), worse
+   than 160: MID rose, but the tail node did not, so the cascode went into
+   triode at 1.62 V. Fix: the lvt pair first (note 6).
+8. **Supply current with the lvt pair.** The faster ring drew 4.18 mA at tt,
+   1.2 V, code 0 (startup tt, dev run) against the 4.0 mA row, and 32 tails
+   with the higher NC carry 2 to 3 % more. Fix: 28 tail units with loads
+   1/0.875 larger (l = 3.09), the same I*R: 3.75 mA (startup tt, dev run).
+9. **ss trimmed too fast.** With the fixed MIM at 4.1 x 4.1 and the new pair,
+   ss trimmed to code 0 and its slow end at -40 C, 1.98 V read 2394.6 MHz
+   against the 2380 MHz row (tuning ss, dev run). Fix: MIM 4.2 x 4.2 (1.7 %
+   more node capacitance).
+10. **Temperature drift after the lvt pair (open).** Frequency falls with
+   temperature at every control: 8.43 % at tt (0.4 V) and 12.0 % at ss
+   (0.4 V, 1.62 V) against the 8 % row (tuning tt and ss, dev runs). Cause:
+   the load poly (+6.5 % from -40 to 85 C) and the triode pfet's mobility both
+   slow the ring when hot; the regular pair offset part of it (6.6 % at tt,
+   0.4 V in the same dev run with the regular pair), the lvt pair does not.
+   The regular pair cannot come back (note 7). Not fixed here; see the
+   tail bias and V-to-I notes for the attempts.
+
 ## Tail bias and V-to-I converter
 
-6. **Plain-diode IREF reference.** Tail units at Vds 0.25 V carried 17.4 to
+11. **Plain-diode IREF reference.** Tail units at Vds 0.25 V carried 17.4 to
    18.4 uA against the diode's 20 uA (dev operating point). Cause: output
    conductance at L = 0.5. Fix: a wide-swing reference with its own cascode.
-7. **Resistor-fed NC branch.** At 30 to 46 uA it settled in 4.3 to 7.9 ns; at
+12. **Resistor-fed NC branch.** At 30 to 46 uA it settled in 4.3 to 7.9 ns; at
    80 to 130 uA NC followed VDD (0.957 to 1.039 V over 1.62 to 1.98 V, +4% tail
    current) and the bottom device's margin was 24 mV at ss 85 C. Fix: a
    VDD-independent mirror for the NC branch plus an enable boost.
-8. **Boost sense replica too narrow.** A 1:8 replica (W = 0.5) had a
+13. **Boost sense replica too narrow.** A 1:8 replica (W = 0.5) had a
    narrow-width threshold, drew less than its 8 uA pull-up at the final NC, so
    the boost regulated NC and hunted. Fix: a 1:2 replica.
-9. **NB bump reached NC.** The +48 mV bump on NB at enable passed through the
+14. **NB bump reached NC.** The +48 mV bump on NB at enable passed through the
    sink mirror 2.7 times larger: 1.12 V overshoot on NC, over 10 ns to settle.
    Fix: the sink gates take NB through an RC filter, with a charge-cancelling
    device.
-10. **pfet_01v8 L = 0.5 too weak.** |Vt| about 0.98 V at tt, so its diode needed
+15. **pfet_01v8 L = 0.5 too weak.** |Vt| about 0.98 V at tt, so its diode needed
    1.44 V at ss and starved the sink. Fix: L = 0.35.
-11. **IOFS left floating inside vtoi.** VP floated; its bandwidth read 6 MHz.
+16. **IOFS left floating inside vtoi.** VP floated; its bandwidth read 6 MHz.
     Fix: a metal wire from IOFS to VP inside vtoi.
-12. **VP rested at the leakage level.** With EN low VP sat at VDD - 0.3 V and
+17. **VP rested at the leakage level.** With EN low VP sat at VDD - 0.3 V and
     slewed 0.74 V at enable; IOFS took 4.0 ns, VP 4.4 ns. Fix: a weak keeper
     holding VP near VDD - |Vt|.
-13. **Keeper of two L = 20 devices in series** failed the ss -40 C operating
+18. **Keeper of two L = 20 devices in series** failed the ss -40 C operating
     point ("timestep too small"); L = 40 is beyond the model bins. Fix: one
     L = 20 device.
-14. **IOFS gated from NB** took 6.4 to 8.9 ns to settle. Fix: gate it from the
+19. **IOFS gated from NB** took 6.4 to 8.9 ns to settle. Fix: gate it from the
     filtered NB.
 
-15. **Temperature drift of 8.4 to 9.5% at fixed control** (tuning bench, all
+20. **Temperature drift of 8.4 to 9.5% at fixed control** (tuning bench, all
     corners, first-cut vtoi): the ring slows with temperature (poly +6.5% over
     -40..85 C, mobility), and I_v at 0.4 V rose only 8.2 to 10.7 uA. A wide
     degenerated lvt V-to-I device as the temperature source did not help
@@ -77,121 +111,150 @@ BENCH --corner C`.
     inversion at 0.4 V, capped by the IOFS sink (40 uA): spread 6.6 to 7.9%
     at every corner and supply, TR 26 to 36% at tt and ff (helper's core
     bench, schematic).
-16. **False state of an L=20 keeper at ss.** After a transient operating point
+21. **False state of an L=20 keeper at ss.** After a transient operating point
     the nfet_01v8 L=20 W=0.42 keeper carried 192 uA with its gate at 0 V and
     pulled VP to 0.11 V (3669 MHz at ss 1.8 V -40 C, 0.8 V; "Transient op"
     failure at 1.4 V); the kit bin has a negative Pclm at ss. Fix: L=4.
-17. **The wide floor device slows enable (open).** Its 480 um of width loads VP
+22. **The wide floor device slows enable (open).** Its 480 um of width loads VP
     and IOFS: VP settles 7 to 12 ns after EN (budget 4 ns) and the VCTRL-to-VP
     bandwidth has no -3 dB point (bias_enable, vtoi_sweep dev runs).
 
-18. **Fast end followed process.** I_v at 1.2 V was 166 uA at ff, 140 at tt,
+23. **Fast end followed process.** I_v at 1.2 V was 166 uA at ff, 140 at tt,
     97 at ss 1.62 V; with the stronger ff pfet the ring's swing at ff 85 C fell
     to 0.22 Vpp (`signoff run`, tuning ff). Fix: I_v = 16 x a small folded
     current I_b whose linear part is clamped by a copy of IOFS (IREF-based):
     117 to 126 uA at 1.2 V over corners and temperatures (dev op runs); ff
     swing 0.41 Vpp, still under the row (tuning ff, helper's run).
-19. **Dev operating points without hsa.** Mirror and clamp currents read 15
+24. **Dev operating points without hsa.** Mirror and clamp currents read 15
     to 25% off from what the sign-off sees (I_v at 1.2 V: 131 against 107 uA).
     Fix: a .spiceinit in every run folder.
-20. **A single W=1 L=0.5 quarter-unit IOFS** gave 3.4 uA at ss, 4.3 at ff. Fix:
+25. **A single W=1 L=0.5 quarter-unit IOFS** gave 3.4 uA at ss, 4.3 at ff. Fix:
     four unit devices in series, 4.19 to 4.34 uA everywhere.
-21. **PMOS copy with a self-cascode against a plain diode** sat in triode: 75 to
+26. **PMOS copy with a self-cascode against a plain diode** sat in triode: 75 to
     88% of the reference. Fix: self-cascoded pairs on both sides.
-22. **Unequal finger widths** (2.8 um diode against 2 um sink fingers) put the
+27. **Unequal finger widths** (2.8 um diode against 2 um sink fingers) put the
     copies 9% apart between ss and ff. Fix: one 2 um finger everywhere.
-23. **Slow enable at the slow end (open).** The folded chain at 1/16 current
+28. **Slow enable at the slow end (open).** The folded chain at 1/16 current
     recharges its nodes from 0.1 to 3 uA: VP settles 17 to 22 ns after EN at
     0.4 V (budget 4 ns), and the VCTRL-to-VP bandwidth is 33 to 44 MHz
     (budget 50 MHz) (bias_enable, vtoi_sweep dev runs).
 
+29. **NC followed VDD, and a self-cascoded NC copy was too slow.** NC moved
+    +36 to +46 mV/V (dev op runs over 1.62 to 1.98 V, every corner), from the
+    x2 PMOS copy's Vsd = VDD - NC. Self-cascoded copies (pfet_01v8 bottom under
+    a pfet_01v8_lvt top) cut that to 10 to 22 mV/V, but their gate area slowed
+    gp at enable: NC settled in 3.4 to 3.5 ns against 3 ns (bias_enable tt, ss,
+    ff). lvt-only cascodes moved 4 to 13 %/V (DIBL), and a PMOS cascode gated
+    from NB left saturation as VDD rose. Kept: the plain copy, with the NC diode
+    narrowed (W 3.2 -> 2.2, replica 1.6 -> 1.1) for NC 0.1 V higher; NC still
+    follows VDD (about 54 mV/V), which the pushing figures of note 6 include.
+30. **vtoi's PMOS copies followed VDD.** I_v moved +7 to +17 % over 1.62 to
+    1.98 V (dev op runs, tt/ss/ff, 0.4 to 1.2 V): the A -> G copy and the IOFS
+    -> D copy had self-cascoded outputs whose Vsd moved 1:1 with VDD. Fix: real
+    cascodes: a low-voltage cascode IOFS -> D copy (bottom Vsd set by a
+    resistor), the A -> G copy's tops gated from the IOFS pin, an input
+    cascode holding node a2 under xmn and xmf, and the output self-cascode's
+    top gates lifted by a resistor: I_v within +0.9 to +1.6 % everywhere but ss
+    at 1.2 V (+5.3 %), and IOFS now settles in 2.2 to 2.7 ns (bias_enable).
+31. **Attempts on vtoi that failed** (dev op and ac runs, tt unless said):
+    a true output cascode gated from D (+3.5 % and 33 MHz of VP bandwidth: it
+    took VP's headroom); a longer or wider output cascode (10 and 27 MHz of
+    bandwidth: its gate charge sits on G); an input cascode gated from VCTRL
+    (+7.8 % at 0.4 V: the floor device in triode); reference bottoms at L=2
+    W=2 (in triode, +0.7 % at ss); A -> G cascodes at L=1 W=16 (36 MHz at ff);
+    an input cascode bias too low (I_v at 1.2 V fell to 111 uA at ff).
+32. **Disabled current at ff.** A single L=8 keeper took 8.5 uA at ff 85 C,
+    1.98 V; the IP drew 10.05 uA with EN low against the 10 uA row (bias_enable
+    and disabled ff, dev runs). Fix: two L=8 devices in series: 5.9 uA
+    (disabled ff, dev run).
+
 ## Output buffer
 
-24. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
+33. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
     a gain below 1: outputs stuck at every frequency. Cause: Vtn + |Vtp| near
     VDD. Fix: a 4 kOhm CML load (0.8 V a side) and a 3x wider inverter.
-25. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
+34. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
     regular chain's by 40 to 55 mV at ss, and L = 0.35 was slow. Fix: regular
     devices everywhere with one Wp/Wn ratio.
-26. **Strong cross-coupled inverters** held the latch when the chain's drive was
+35. **Strong cross-coupled inverters** held the latch when the chain's drive was
     weak (ss, 3.3 GHz): the outputs froze. Fix: a weak latch, a fifth of the
     third stage.
-27. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
+36. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
     even-order distortion from the tail node and uneven chain edges. Fix: the
     larger swing and the wider converter (51.2%).
 
-28. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
+37. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
     IP draw 4.029 mA at tt, 1.2 V, code 0 against the 4.0 mA row (`signoff sim
     ... startup --corner tt`). Cause: its last stage's C*V*f into the load
     (0.98 mA of 1.84 mA at 3.4 GHz). Not yet fixed in the buffer: with the
     short ring cascode the tails carry 0.585 mA, which brought the IP to
     3.82 mA; the buffer still takes 1.84 mA at 3.4 GHz against its 1.6 mA budget.
-29. **Three inverters instead of four** in the converter chain gave 1.63 mA at
+38. **Three inverters instead of four** in the converter chain gave 1.63 mA at
     tt but stuck at ss 2.45 GHz: the larger second stage loaded the self-biased
     stage, whose output fell to 0.6 to 0.9 Vpp. Fix: four inverters, light
     second stage.
-30. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
+39. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
     reached 66% of VDD, duty 34%. Dropped.
-31. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
+40. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
     only 88% of VDD: its trip point sat below the self-biased stage's. Fix:
     Wp/Wn = 3 in every stage.
-32. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
+41. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
     Reverted.
-33. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
+42. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
     rail-to-rail output drives current ripple through Rf onto the input.
     Fix: 40.5 kOhm.
-34. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
+43. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
     with 80 fF and 60 kOhm (the input recovers from VDD through Rf*C). Fix:
     53 fF and 40.5 kOhm, about 3 ns.
-35. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
+44. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
     is about VDD, the chain's signals are sine-like and their average drifts,
     so the last stage stops switching (dev buffer bench, sine input).
 
-36. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
+45. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
     5 uA at ss (85 uA at tt, 245 uA at ff), so it switches only large-signal
     and needs swing on its input; the CML load pole (about 4.5 kOhm, 20 fF,
     near 1.8 GHz) cut that swing to 0.70 Vpp at 3.1 GHz. Fix: 240 uA CML tail.
-37. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
+46. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
     with the 1.8/5.4 self-biased stage into 0.8/2.4, 16 to 29% with 1.2/3.6
     next: the self-biased stage's fanout with the weak ss pfet. Fix: 2.4/7.2
     into 1.2/3.6.
-38. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
+47. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
     reached 91% of VDD at 3.1 GHz and 3/9 only 77%. Fix: 4/13.
-39. **Separately biased n and p gates** (two caps, replica bias): rails at ss
+48. **Separately biased n and p gates** (two caps, replica bias): rails at ss
     but duty 28 to 42% at ss, 55 to 68% at tt; nothing holds the stage's
     output average. Rejected.
-40. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
+49. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
     duty at tt and ff. Rejected.
-41. **A second AC-coupled self-biased stage, or a latch on its output**: the
+50. **A second AC-coupled self-biased stage, or a latch on its output**: the
     chain stuck or latched at ss. Rejected.
 
 ## Measurement
 
-42. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+51. **Noise taken for oscillation.** A ring whose tails were off (a first dev
     run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
     Fix: `frequency` requires 20 mV peak to peak and counts edges with
     hysteresis; a test holds noise about zero to an error.
-43. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+52. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
     capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
     against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
-44. **Swing overstated in the delay table.** Max - min of the output included
+53. **Swing overstated in the delay table.** Max - min of the output included
     overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
     over the last 150 ps before each edge, with a 2% settling check.
-45. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+54. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
     code 0. Fix: the sizing scripts scan the log for error lines and read
     wrdata strictly.
-46. **libngspice ran without the sign-off's settings.** Command benches drive
+55. **libngspice ran without the sign-off's settings.** Command benches drive
     ngspice through libngspice from the project's root, where no .spiceinit is
     read: no ngbehavior=hsa, no num_threads=1, and the model check stopped ss
     runs on a kit bin with a negative Pclm (vtoi keeper, L=20 W=0.42). Fix:
     tools/spice.py sets the same five options before any deck is read.
-47. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
+56. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
     circuit"): ngspice names sources in lower case. Fix: lower-case names and
     the noise bench fails on any "not in circuit", "aborted" or "without
     convergence" line.
-48. **Device noise shares missed the MOS devices**, whose vectors are named
+57. **Device noise shares missed the MOS devices**, whose vectors are named
     onoise.m...; fix: totals by name prefix.
-49. **Carrier search did not close.** Plain regula falsi kept one end and
+58. **Carrier search did not close.** Plain regula falsi kept one end and
     stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
     Fix: the Illinois variant, 8 steps, 2 MHz.
 
