@@ -87,6 +87,13 @@ judged here on the schematic with estimated wire loads; the drawn core will
 replace it. The phase-noise figure is an estimate from `.noise` on the delay
 cell (the noise bench says so), not a periodic-noise analysis.
 
+![Tuning curves at tt](docs/tuning_tt.png)
+
+Tuning curves at tt, 1.8 V, 27 C, every band code, VCTRL 0 to VDD (schematic;
+`make curves`, the `curves` bench, 72 transients, 2026-12-25; plotted by
+`make plots`, docs/plots.py). Above about 1.1 V the fast-end clamp holds I_v,
+so f flattens; the specification's control range is shaded.
+
 ## Sign-off
 
 The project is signed off by `signoff`, the sign-off tool installed on this
