@@ -27,10 +27,10 @@ xg3 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd
 xg4 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xg5 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xg6 vdd vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* one delay cell's tail as drawn in delay_cell (bottom L=0.5 W=128 nf=32 on NB,
+* one delay cell's tail as drawn in delay_cell (bottom L=0.5 W=112 nf=28 on NB,
 * cascode L=0.15 W=32 nf=8 on NC), drain at 1.0 V
 vtl dt 0 dc 1.0
-xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=146.32 ps=155.62
+xlb m nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=112 nf=28 ad=16.24 as=17.4 pd=128.03 ps=137.31
 xlc dt nc m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
 .control
 * each analysis opens a new plot: carry the figures over as variables

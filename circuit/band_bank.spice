@@ -7,9 +7,10 @@
 * Ports: N VSS B2 B1 B0 B2B B1B B0B
 .subckt band_bank N VSS B2 B1 B0 B2B B1B B0B
 * Cu: 2.17 x 2.17 um MIM = 9.4 fF at tt (2.000 fF/um2, sizing passives table),
-* scaled with the node capacitance when the loads went to 1.75 kohm: a span
-* f(code 0)/f(code 7) >= 1.05 x f_ff/f_ss at one code, 27 C (frequency plan;
-* measured figures in the README)
+* scaled with the node capacitance when the loads went to 1.75 kohm, aimed at a
+* span f(code 0)/f(code 7) >= 1.05 x f_ff/f_ss at one code, 27 C (frequency
+* plan); the measured span (1.57 to 1.77) falls short of that at tt and ff, but
+* the trim still lands inside the bank at every corner (README, frequency plan)
 XC0 N S0 sky130_fd_pr__cap_mim_m3_1 W=2.17 L=2.17
 XC1 N S1 sky130_fd_pr__cap_mim_m3_1 W=2.17 L=4.34
 XC2 N S2 sky130_fd_pr__cap_mim_m3_1 W=4.34 L=4.34

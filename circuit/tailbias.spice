@@ -1,31 +1,58 @@
 * tailbias: tail and cascode bias of the lugsail-ring delay cells and output buffer
 *
-* NB: gate of every tail's bottom device (nfet_01v8 W=4 L=0.5, 20 uA a unit).
-* NC: gate of every tail's cascode (nfet_01v8 W=4 L=0.5); EN low pulls it to VSS,
-*     which cuts every tail and IOFS.
-* IOFS: cascoded quarter-unit sink (about 4.4 uA): the reference current of vtoi,
-*     which copies it into its floor cap and fast-end clamp.
+* NB: gate of every tail's bottom device, in units of nfet_01v8 W=4 L=0.5 (20 uA a
+*     unit at 27 C, rising with temperature, see the reference below): 28 units in
+*     each ring tail (one L=0.5 W=112 device), 12 in the output buffer's.
+* NC: gate of every tail's cascode (ring: nfet_01v8 L=0.15 W=32; output buffer: 12
+*     units of nfet_01v8 L=0.5 W=4); EN low pulls it to VSS, which cuts every tail
+*     and IOFS.
+* IOFS: cascoded quarter-unit sink (about 4.3 uA at tt 27 C): the reference current of
+*     vtoi, which copies it into its floor cap and fast-end clamp.
 * IREF: 20 uA into the pin. The reference stack always conducts, so the pin and NB
 *     never move with EN (design review DR-1).
 *
-* Reference: a wide-swing cascode pair. IREF drops I*R0 = 0.28 V across R0, which
-* puts the reference's bottom device at the same Vds as a tail's bottom device when
-* NC equals the pin voltage P = NB + 0.28 V; the units then copy the reference
-* current 1:1 (a plain diode at Vds = Vgs gives units at Vds = 0.25 V 8 to 12 % less).
-* NC branch: a VDD-independent copy of IREF (2 units sunk from a PMOS diode,
-* mirrored x2 = 80 uA) into a diode that sits near P, so NC does not follow VDD.
+* Reference: a wide-swing cascode pair whose bottom's gate (ng) sits V_x = I*R0b
+* (about 65 mV) above NB. The units on NB therefore run at a lower current density
+* than the reference, nearer weak inversion, where a fixed step of gate voltage
+* costs a share of current that shrinks as the thermal voltage grows: the unit
+* current rises with temperature while IREF is flat. That slope offsets the ring's
+* own fall of frequency with temperature (f rises about 0.36 % per % of tail
+* current). The reference bottom is 0.55 of a unit, so a unit still carries 20 uA
+* at 27 C. Unit current over -40 / 27 / 85 C (one delay cell's tail, drain at 1.0 V,
+* dev op runs, schematic): tt 1.8 V 18.5 / 20.1 / 20.8 uA (+11.2 %), ss 1.62 V 17.6 /
+* 19.2 / 19.9 (+12.4 %), ff 1.98 V 20.0 / 21.4 / 22.1 (+9.9 %); the former plain
+* reference gave 21.1 / 20.6 / 20.3 uA at tt (-3.8 %). V_x is an absolute I*R: the
+* res corners move it (72 mV at ss, 58 at ff), so a unit carries 7 % less at ss and
+* 4 % more at ff than at tt; the band trim takes that up.
+* The drop across R0 (0.30 V at tt) puts the reference's bottom at the Vds of a
+* tail's bottom (0.24 to 0.26 V against 0.22 to 0.35 V over temperature at tt) when
+* NC sits near the pin voltage P.
+* Everything else copies NB (through nbf): the NC branch and IOFS carry the same
+* temperature slope as the tails, so vtoi's clamp and floor cap rise with it too.
+* NC branch: a copy of the unit (2 units sunk from a PMOS diode, mirrored x2 = 80 uA)
+* into a diode about 0.1 V above P. The x2 PMOS copy's Vsd is VDD - NC, so NC still
+* moves about 54 mV/V with VDD (dev op runs); the pushing rows include it, and a
+* self-cascoded copy that halved it settled too slowly at enable (failure notes).
 * Slew: a PMOS boost charges NC at enable until a 1:2 replica of the NC diode
 * draws the 8 uA of a 0.2x mirror copy, then lets go.
 *
 .subckt tailbias VDD VSS EN IREF NB NC IOFS
 * --- reference, always on -----------------------------------------------------
-* R0: 14 um of 0.35 um res_high_po, about 15 kOhm: 0.28 V at 19 uA (the fixture's
-* 1 MOhm takes 1 uA), tails' bottom Vds 0.26 V, 60 mV over Vdsat at ff 85 C
-xr0  IREF NB VSS sky130_fd_pr__res_high_po_0p35 L=14
+* R0a: 11.5 um of 0.35 um res_high_po: 0.235 V at 19 uA (the fixture's 1 MOhm takes
+* 1 uA); with R0b the pin sits 0.30 V above NB, the former 14 um R0's drop plus the
+* second head
+xr0  IREF ng VSS sky130_fd_pr__res_high_po_0p35 L=11.5
+* R0b: 2.5 um, about 3.4 kOhm with its head: V_x = 65 mV at tt (58 to 72 over the res
+* corners), the tails' gate below the reference's. 1 um (37 mV) gave +3.3 % of unit
+* current over -40..85 C, 1.5 um +6.0, 2 um +8.7, 2.5 um +11.2 (tt, dev op runs); the
+* ss drift (the worst, 12 %) needed the largest
+xr0b ng NB VSS sky130_fd_pr__res_high_po_0p35 L=2.5
 * cascode of the reference, gate at the pin: the unit cascode's size
 xmc0 NB IREF ns0 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* bottom of the reference: the unit's size, so a unit copies IREF 1:1
-xmb0 ns0 NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* bottom of the reference, gate on ng: W=2.2 (0.55 of a unit) sets a unit at 20.1 uA
+* at tt 27 C; 2.1 gave 21.5 uA (the NC branch copies the same ratio and lifts the
+* tails' Vds, so the unit current moves 1.5 % per % of this width; dev op runs)
+xmb0 ns0 ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.2 as=0.638 ad=0.638 ps=4.98 pd=4.98
 *
 * --- enable ---------------------------------------------------------------------
 * local inverter for EN-bar; minimum devices, it drives three small gates
@@ -47,9 +74,13 @@ xcf  nbf VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12.5
 xmsb ns1 nbf VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmsc ns2 IREF ns1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * enable brings the sink bottom from deep triode to saturation, which gives up gate
-* charge onto nbf (+13 mV); this device, off while EN is low and on after, takes
-* that charge back
-xmdm enb nbf enb VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.6 as=0.464 ad=0.464 ps=3.78 pd=3.78
+* charge onto nbf (+13 mV), and the tails' bump on NB (80 mV at ff, bias_enable)
+* leaks in through the 30 ns filter; this device, off while EN is low and on after,
+* takes that charge back. W=2.4: with the tap R0b NB recovers slower and W=1.6 left IOFS
+* drifting 2.5 % from 6 to 24 ns at ff (iofs_settle 11.9 ns); W=2.0 / 2.4 / 2.8 /
+* 3.2 gave 2.1 / 2.0 / 2.0 / 2.9 ns at ff, 2.3 to 2.6 ns at tt and ss at 2.4
+* (bias_enable, schematic)
+xmdm enb nbf enb VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.4 as=0.696 ad=0.696 ps=5.38 pd=5.38
 * series switch: EN low opens the sink, 20 mV drop at 40 uA
 xmss gp EN ns2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * EN low lifts the PMOS gates to VDD, so the mirror is off and draws nothing
@@ -63,15 +94,18 @@ xmpm NC gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=24 as=6.96 ad=6.96 ps=48.58 
 * 0.2x copy: 8 uA pull-up of the boost's sense node (fast enough to hand over
 * within about 0.1 ns)
 xmpc nh1 gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2.4 as=0.696 ad=0.696 ps=5.38 pd=5.38
-* NC diode: at 80 uA its Vgs is near the pin voltage P (Vov about 0.38 V), NC
-* 0.99 to 1.07 V over the corners; L=1 keeps that Vov with a small area; its 1/gm
-* sets the final settling
+* NC diode: W=2.2 (it was 3.2) puts NC about 0.1 V higher, 1.06 to 1.21 V over the
+* corners, temperatures and supplies (dev op runs), so the ring tails' MID sits 0.25
+* to 0.41 V, over the bottom device's Vdsat, and the lvt pair's tail node leaves the
+* short cascode saturated at ss -40 C, 1.62 V; L=1 keeps the Vov with a small area;
+* its 1/gm sets the final settling
 xmd  NC NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.2 as=0.638 ad=0.638 ps=4.98 pd=4.98
 * EN low pulls NC to VSS
 xmpdn NC enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 *
 * --- slew boost ------------------------------------------------------------------
-* sense: 1:2 replica of the NC diode (40 uA at the final NC) against the 8 uA copy;
+* sense: 1:2 replica of the NC diode (W=1.1 against 2.2; 40 uA at the final NC)
+* against the 8 uA copy;
 * nh1 falls when NC is about 0.15 V below its final value, which leaves for the
 * hand-over delay (0.1 ns at 1 V/ns) and keeps nh1 firmly low once settled
 xmi  nh1 NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.1 as=0.319 ad=0.319 ps=3.2 pd=3.2
@@ -82,15 +116,17 @@ xna1 nh EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.
 xna2 nh nh1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xna3 nh nh1 nna VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xna4 nna EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 as=0.244 ad=0.244 ps=2.26 pd=2.26
-* boost PMOS: with 32 unit tails on NC, NC settles 1.3 to 2.8 ns after EN (bias_enable)
+* boost PMOS: NC settles 1.7 to 2.1 ns after EN (bias_enable, one ring tail on NC)
 xmbst NC nh VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 as=0.348 ad=0.348 ps=3.78 pd=3.78
 *
 * --- IOFS: a quarter unit, cascoded: the reference current of vtoi ------------------
 * vtoi turns this sink into its own NMOS bias (the floor cap and the fast-end clamp),
-* so its value sets the fast end of the tuning curve. A quarter unit (about 4.3 uA)
-* keeps that reference branch small; made of four unit devices in series (W=4 L=0.5
-* each, gates on nbf), it copies IREF/4 within 2 % at every corner and temperature,
-* where a single narrow W=1 device gave 3.4 (ss) to 4.3 uA (ff) (dev op runs).
+* so its value sets the fast end of the tuning curve. A quarter unit keeps that
+* reference branch small; made of four unit devices in series (W=4 L=0.5 each, gates
+* on nbf), it copies a unit / 4 and so the unit's temperature slope: 3.95 / 4.28 /
+* 4.42 uA at tt 1.8 V, -40 / 27 / 85 C; 3.70 at ss -40 C 1.62 V, 4.73 at ff 85 C
+* 1.98 V (dev op runs, schematic). A single narrow W=1 device gave 3.4 (ss) to
+* 4.3 uA (ff) where the stack gave 4.4 throughout (former reference, dev op runs).
 * Bottom gates on nbf, not NB: NB carries the tails' 50 mV enable bump for about
 * 8 ns (to 2 %), which would reach IOFS and VP.
 xmo1 nos nbf no2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -7,10 +7,12 @@
 * K = 16 by device ratio (about 18 to 21 measured).
 * - I_f: a wide nfet_01v8_lvt in weak inversion at 0.4 V, strongly PTAT, capped at
 *   I_fc (2.3 uA): it holds the slow end's temperature drift (I_v at 0.4 V, 1.8 V:
-*   1.2 / 14.3 / 34 uA at ss -40 C, tt 27 C, ff 85 C; dev op runs, schematic).
-* - Mn + Rs: the linear part, clamped at I_cl (4.4 uA) by a sink copied from IOFS,
-*   so the fast end is set by IREF and not by process: I_v(1.2 V, 1.8 V) 117 / 122 /
-*   136 uA at ff 85 C, tt 27 C, ss -40 C (dev op runs, schematic).
+*   1.2 / 14.2 / 35.7 uA at ss -40 C, tt 27 C, ff 85 C; dev op runs, schematic).
+* - Mn + Rs: the linear part, clamped at I_cl by a sink copied from IOFS (4.3 uA at
+*   tt 27 C, rising with the tails' unit current, about 11 % from -40 to 85 C), so
+*   the fast end is set by IREF and the tails' temperature slope, not by process:
+*   I_v(1.2 V, 1.8 V) 127 / 120 / 115 uA at ff 85 C, tt 27 C, ss -40 C (dev op runs,
+*   schematic; 117 / 122 / 136 with the former temperature-flat IOFS).
 * - Folding: VP needs only the output cascode's few hundred mV, so the V-to-I branch
 *   keeps its headroom at 1.62 V, and the wide floor device sits on the small node A,
 *   not on VP.
@@ -19,14 +21,14 @@
 * - the input devices Mn and Mf drain into a2, held by an NMOS cascode (gate Dt,
 *   VSS-referenced) at 0.4 to 0.6 V: their drain no longer follows A;
 * - both PMOS mirrors are low-voltage cascode mirrors whose cascode gates sit on the
-*   IOFS pin, VDD - Vsg(Mq) - I*Rq at a fixed 4.4 uA: input and output bottoms sit
+*   IOFS pin, VDD - Vsg(Mq) - I*Rq at the IOFS current: input and output bottoms sit
 *   at the same Vsd, 0.27 to 0.51 V, in saturation, whatever VDD is;
 * - the output NMOS mirror's self-cascode gets its cascode gate I_G*Rg above G, so
 *   its bottoms leave near-triode at the currents of the carrier.
 *   I_v over VDD 1.62..1.98 V at VCTRL 0.59 / 0.68 V: +1.0 / +1.0 % at tt 27 C,
 *   +1.1 / +1.1 % at ss -40 C, +1.0 / +1.1 % at ff 85 C, where the plain self-cascode
 *   mirrors gave +7.5 / +7.2, +8.9 / +7.9 and +7.0 / +6.8 % (dev op runs, schematic).
-* - Reference: IOFS (tailbias, a cascoded quarter unit, 4.4 uA) into the PMOS
+* - Reference: IOFS (tailbias, a cascoded quarter unit, 4.3 uA) into the PMOS
 *   cascode mirror, copied 1:1 into the NMOS diode D (through Rd, whose top Dt biases
 *   the input cascode); D's copies are the floor cap and the clamp.
 * EN low: tailbias cuts IOFS, so D, Dt, the cap, the clamp and the input cascode
@@ -91,9 +93,9 @@ xmn  a2 VCTRL ns VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 as=0.29 ad=0.29 ps=2.
 * Rs: 42 um of 0.35 um res_high_po, about 45 kOhm: the slope, so that the branch
 * reaches the clamp near VCTRL 1.0 to 1.1 V at every corner; its +6.5 % from -40 to
 * 85 C is met by Vgs(Mn) falling. Above that, a2 (0.41 to 0.45 V) leaves Mn at the
-* edge of triode, and Mn and the clamp share the limit: I_v(1.2 V) 117 to 136 uA
+* edge of triode, and Mn and the clamp share the limit: I_v(1.2 V) 115 to 127 uA
 xrs  ns nk VSS sky130_fd_pr__res_high_po_0p35 L=42
-* clamp: the reference's size (W=4, 2 fingers of 2 um as Md), 4.4 uA
+* clamp: the reference's size (W=4, 2 fingers of 2 um as Md), the IOFS current
 xmcl nk D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
 * Mf, the PTAT floor: lvt at L=0.35 (the shortest lvt, the lowest Vt), W=26 in 2
 * fingers of 13 um: in weak inversion at 0.4 V up to 85 C; its current rises about
@@ -115,7 +117,8 @@ xmq2 xq nq VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 as=1.16 ad=1.16 ps=8.58 p
 * that holds xq within 9 mV over 1.62..1.98 V; W=8 for a low Vsg
 xmqc nq IOFS x1q VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xmq2c Dt IOFS xq VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-* Rq: 60 um of 0.35 um res_high_po, about 61 kOhm: 0.24 to 0.29 V at 4.4 uA below the
+* Rq: 60 um of 0.35 um res_high_po, about 61 kOhm: 0.22 to 0.29 V at 3.7 to 4.7 uA
+* (the IOFS current over corners and temperature, dev op runs) below the
 * bottoms' gate nq sets the cascode gates (the IOFS pin) and so the bottoms' Vsd;
 * the pin then sits at 0.42 V (ss -40 C, 1.62 V), where the tailbias sink still copies
 * within 0.15 % over 1.62..1.98 V

@@ -48,38 +48,39 @@ and cap high, ff 1.98 V 85 C with res and cap low, each bench at -40, 27 and
 was met. Its verdict is SIGNOFF OPEN: what fails stands in `signoff/pending`.
 
 Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at
-VCTRL = 0.749 V, supply current 3.64 mA (1.2 V control, code 0, the most).
+VCTRL = 0.761 V, supply current 3.55 mA (1.2 V control, code 0, the most).
+The trim picks code 0 at ss and code 6 at ff.
 
 | row | result | worst figure, limit, corner (sign-off run, schematic) |
 |---|---|---|
-| `main_typical` | pass | 0.7486 V (at least 0.4, at most 1.2) at tt |
-| `main_corners` | pass | 0.5059 V (at least 0.4, at most 1.2) at ff temp=-40; 9 values from 0.5059 to 0.8392 |
-| `tuning_low` | pass | 2360.67 MHz (at most 2380) at ff; 3 values from 2314.1 to 2360.7 |
-| `tuning_high` | pass | 2579.13 MHz (at least 2500) at tt; 3 values from 2579.1 to 2653.1 |
-| `pushing` | pass | 52.57 MHz/V (at most 120) at ss temp=-40; 9 values from 2.37 to 52.57 |
-| `temp_drift` | fail | 11.841 % (at most 8) at ss; 3 values from 6.568 to 11.841, 2 outside |
-| `ring_swing` | pass | 0.5414 V (at least 0.5) at ff; 3 values from 0.5414 to 0.6704 |
-| `out_low` | pass | -0.096 % (at most 10) at ss; 3 values from -1.461 to -0.096 |
-| `out_high` | pass | 94.76 % (at least 90) at ss; 3 values from 94.76 to 103.16 |
-| `duty_low` | pass | 47.799 % (at least 45) at ss; 3 values from 47.799 to 51.655 |
-| `duty_high` | pass | 53.483 % (at most 55) at ss; 3 values from 52.877 to 53.483 |
-| `duty_mismatch_low` | pass | 51.417 % (at least 45) at tt sample 25; 30 values from 51.417 to 52.626 |
-| `duty_mismatch_high` | pass | 53.923 % (at most 55) at tt sample 16; 30 values from 52.002 to 53.923 |
-| `startup` | pass | 3.052 ns (at most 20) at ss temp=-40; 18 values from 1.253 to 3.052 |
-| `supply_current` | pass | 3.6445 mA (at most 4) at tt; 2 values from 3.0895 to 3.6445 |
-| `buffer_stability` | pass | 0.06929 dB (at most 1) at ff; 3 values from 0.04502 to 0.06929 |
+| `main_typical` | pass | 0.7608 V (at least 0.4, at most 1.2) at tt |
+| `main_corners` | pass | 0.7499 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.7499 to 0.848 |
+| `tuning_low` | pass | 2237.87 MHz (at most 2380) at tt; 3 values from 2186.7 to 2237.9 |
+| `tuning_high` | pass | 2572.79 MHz (at least 2500) at ff; 3 values from 2572.8 to 2598.8 |
+| `pushing` | pass | 66.58 MHz/V (at most 120) at ss temp=-40; 9 values from 1.01 to 66.58 |
+| `temp_drift` | pass | 6.575 % (at most 8) at ss; 3 values from 2.629 to 6.575 |
+| `ring_swing` | pass | 0.541 V (at least 0.5) at ff; 3 values from 0.541 to 0.5689 |
+| `out_low` | pass | -0.191 % (at most 10) at ss; 3 values from -1.461 to -0.191 |
+| `out_high` | pass | 91.52 % (at least 90) at ss; 3 values from 91.52 to 103.19 |
+| `duty_low` | pass | 45.901 % (at least 45) at ss; 3 values from 45.901 to 51.652 |
+| `duty_high` | pass | 53.44 % (at most 55) at ss; 3 values from 52.905 to 53.44 |
+| `duty_mismatch_low` | pass | 51.023 % (at least 45) at tt sample 27; 30 values from 51.023 to 52.245 |
+| `duty_mismatch_high` | pass | 53.866 % (at most 55) at tt sample 18; 30 values from 52.229 to 53.866 |
+| `startup` | pass | 3.118 ns (at most 20) at ss temp=-40; 18 values from 1.414 to 3.118 |
+| `supply_current` | pass | 3.5501 mA (at most 4) at tt; 2 values from 2.9999 to 3.5501 |
+| `buffer_stability` | pass | 0.06853 dB (at most 1) at ff; 3 values from 0.04517 to 0.06853 |
 | `model_agreement` | fail | there is no [[bench]] named model yet |
-| `bias_nc_settle` | pass | 1.81536 ns (at most 3) at ss; 3 values from 1.6978 to 1.8154 |
-| `bias_iofs_settle` | pass | 2.67443 ns (at most 3) at ff; 3 values from 2.3029 to 2.6744 |
-| `bias_vp_settle` | fail | 19.1361 ns (at most 4) at tt; 3 values from 17.491 to 19.136, 3 outside |
-| `vtoi_bandwidth` | fail | 34.0911 MHz (at least 50) at ss; 3 values from 34.091 to 43.645, 3 outside |
+| `bias_nc_settle` | pass | 2.1197 ns (at most 3) at ss; 3 values from 1.717 to 2.1197 |
+| `bias_iofs_settle` | pass | 2.57424 ns (at most 3) at ss; 3 values from 2.0293 to 2.5742 |
+| `bias_vp_settle` | fail | 19.116 ns (at most 4) at tt; 3 values from 16.968 to 19.116, 3 outside |
+| `vtoi_bandwidth` | fail | 31.2612 MHz (at least 50) at ss; 3 values from 31.261 to 44.861, 3 outside |
 | `control_range_oscillates` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | `control_range_monotonic` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| `powerup_enable_tied` | pass | 5.458 ns (at most 20) at ss; 3 values from 3.846 to 5.458 |
+| `powerup_enable_tied` | pass | 5.407 ns (at most 20) at ss; 3 values from 3.859 to 5.407 |
 | `disabled_current` | pass | 5.909 uA (at most 10) at ff; 3 values from 2.75 to 5.909 |
 | `disabled_outputs_low` | pass | 0.005 % (at most 10) at ff; 3 values from 0 to 0.005 |
-| `pushing_stretch` (stretch) | printed | 52.57 MHz/V (at most 50) at ss temp=-40; 9 values from 2.37 to 52.57, 2 outside |
-| `phase_noise` (stretch) | printed | -65.33 dBc/Hz (at most -90) at ff; 3 values from -69.29 to -65.33, 3 outside |
+| `pushing_stretch` (stretch) | printed | 66.58 MHz/V (at most 50) at ss temp=-40; 9 values from 1.01 to 66.58, 3 outside |
+| `phase_noise` (stretch) | printed | -65.01 dBc/Hz (at most -90) at ff; 3 values from -67.8 to -65.01, 3 outside |
 | fault `outbuf_selfbias_to_vss` | pass | caught by spec:startup: 40 ns (at most 20) at tt temp=-40; 9 values from 40 to 40, 9 outside |
 
 Rows marked "(extracted)" in the specification (tuning, pushing, drift) are
@@ -143,55 +144,53 @@ sign-off run's `tuning` and `carrier` benches (TR the worst over temperature
 and supply at the trimmed code; d at each end at the corner's supply). The
 table is printed by `tools/plan_table.py` from those logs.
 
-f_ff / f_ss at code 4 (27 C, 1.8 V, 0.8 V) = 1.575; the span must be >= 1.05 x that = 1.653
+f_ff / f_ss at code 4 (27 C, 1.8 V, 0.8 V) = 1.611; the span must be >= 1.05 x that = 1.692
 
 | corner | f code 4 (MHz) | span | s (%) | TR worst (%) | d at 0.4 V (%) | d at 1.2 V (%) | pushing (MHz/V) | (1+TR)(1-d)/(1+d) | (2.50/2.38)(1+s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2172.9 | 1.672 | 9.0 | 20.8 | 4.5 | 4.2 | 26 | 1.104 | 1.145 |
-| ss | 1756.3 | 1.773 | 10.7 | 24.3 | 7.0 | 5.5 | 53 | 1.079 | 1.163 |
-| ff | 2765.8 | 1.572 | 7.5 | 18.4 | 3.5 | 2.7 | 8 | 1.104 | 1.129 |
+| tt | 2161.3 | 1.670 | 9.1 | 19.9 | 3.0 | 2.6 | 36 | 1.128 | 1.146 |
+| ss | 1733.8 | 1.768 | 10.7 | 23.3 | 5.0 | 3.8 | 67 | 1.115 | 1.162 |
+| ff | 2793.6 | 1.573 | 7.5 | 18.2 | 2.2 | 1.2 | 7 | 1.130 | 1.129 |
 
 What the numbers say:
-- f_ff/f_ss at one code is 1.575, so the span must be at least 1.653; it is
-  1.672 at tt and 1.773 at ss but 1.572 at ff. The trim still lands inside the
-  bank at every corner (tt code 2, ss code 0, ff code 5), with no code to
-  spare at ss.
-- The inequality is not met at any corner (left side 1.079 to 1.104 against
-  1.129 to 1.163). The tuning rows are met all the same (f_lo_mhz worst
-  2360.7 MHz at ff, f_hi_mhz worst 2579.1 MHz at tt), because the inequality
-  charges d both ways at both ends, while the measured drift moves both ends
-  the same way (the ring slows when hot) and the trim centres the band on it.
-  The margin is thin, and the temperature drift (`temp_drift`, pending) is
-  what eats it.
+- f_ff/f_ss at one code is 1.611 (the reference's tail current follows the
+  res corners: 7 % less at ss, 4 % more at ff), so the span must be at least
+  1.692; it is 1.768 at ss but 1.670 at tt and 1.573 at ff. The trim still
+  lands inside the bank at every corner (tt code 2, ss code 0, ff code 6),
+  with no code to spare at ss.
+- The inequality is met at ff (1.130 against 1.129) and not at tt (1.128
+  against 1.146) or ss (1.115 against 1.162). The tuning rows are met all the
+  same (f_lo_mhz worst 2237.9 MHz at tt, f_hi_mhz worst 2572.8 MHz at ff),
+  because the inequality charges d both ways at both ends, while the measured
+  drift moves both ends the same way and the trim centres the band on it.
 - Chosen from it: Cu = one 2.17 x 2.17 um MIM (9.4 fF) per bit unit, bits
   1:2:4 (band_bank); C0 = a fixed 4.2 x 4.2 um MIM (35 fF) per node plus the
   pair, load, switch and wire capacitance, about 11 Cu in all (s = Cu/C0 =
-  9.0 % at tt, 10.7 % at ss, 7.5 % at ff); Kvco measured 595 MHz/V at tt
-  (552 at ff, 711 at ss: the mean slope from 0.4 to 1.2 V at 27 C, `tuning`
+  9.1 % at tt, 10.7 % at ss, 7.5 % at ff); Kvco measured 586 MHz/V at tt
+  (539 at ff, 648 at ss: the mean slope from 0.4 to 1.2 V at 27 C, `tuning`
   kvco_mhz_v), above the specification's 450 MHz/V first guess, as the plan
   expected. A next cut with a larger span at ff needs larger Cu against C0.
 
 ## Timing
 
 Seconds per transient, from the same sign-off run (8 cores, one ngspice
-thread a run; a helper's simulations shared the machine, so these are upper
-figures). Transients are 16 ns unless said; the bench logs print their own
-counts and times.
+thread a run). Transients are 16 ns unless said; the bench logs print their
+own counts and times where they loop.
 
 | bench | runs in `signoff run` | transients a run | s a transient | longest run (s) |
 |---|---|---|---|---|
-| tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 12.8 to 13.6 | 345 |
-| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | 10.7 to 12.7 | 204 |
-| startup | 10 | 2 (40 ns each) | 27 to 34 | 70 |
-| duty | 30 mismatch samples at tt | 2 | about 15 | 34 |
-| range | 3 | 14 (24 ns each) | about 16 | 221 |
-| noise | 3 | 4 transients and one .noise | about 15 | 63 |
-| powerup | 3 | 1 (40 ns) | about 25 | 29 |
-| disabled | 3 | 1 (20 ns) | about 10 | 10 |
+| tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 9.8 to 10.0 | 267 |
+| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | 10.1 to 11.0 | 193 |
+| startup | 10 | 2 (40 ns each) | 23 to 24 | 49 |
+| duty | 30 mismatch samples at tt | 2 | about 11 | 22 |
+| range | 3 | 14 (24 ns each) | about 14 | 203 |
+| noise | 3 | 4 transients and one .noise | about 12 | 51 |
+| powerup | 3 | 1 (40 ns) | about 23 | 23 |
+| disabled | 3 | 1 (20 ns) | about 9 | 9 |
 | stability, bias_enable, vtoi_sweep | 3 each | an ac sweep; one 24 ns transient; op and ac | under 2 | 2 |
-| the planted fault (startup row at 9 corner-temperatures) | 1 | 2 a corner | about 30 | 129 s in all |
+| the planted fault (startup row at 9 corner-temperatures) | 1 | 2 a corner | about 24 | 97 in all |
 
-The `spec` check took 766 s and the fault 129 s: about 15 minutes for
+The `spec` check took 656 s and the fault 97 s: about 13 minutes for
 `signoff run`. CI_TIME
 
 ## What is not here yet

@@ -64,14 +64,14 @@ BENCH --corner C`.
    ss trimmed to code 0 and its slow end at -40 C, 1.98 V read 2394.6 MHz
    against the 2380 MHz row (tuning ss, dev run). Fix: MIM 4.2 x 4.2 (1.7 %
    more node capacitance).
-10. **Temperature drift after the lvt pair (open).** Frequency falls with
-   temperature at every control: 8.43 % at tt (0.4 V) and 12.0 % at ss
-   (0.4 V, 1.62 V) against the 8 % row (tuning tt and ss, dev runs). Cause:
-   the load poly (+6.5 % from -40 to 85 C) and the triode pfet's mobility both
-   slow the ring when hot; the regular pair offset part of it (6.6 % at tt,
-   0.4 V in the same dev run with the regular pair), the lvt pair does not.
-   The regular pair cannot come back (note 7). Not fixed here; see the
-   tail bias and V-to-I notes for the attempts.
+10. **Temperature drift after the lvt pair.** Frequency fell with temperature
+   at every control: 8.43 % at tt (0.4 V) and 12.0 % at ss (0.4 V, 1.62 V)
+   against the 8 % row (tuning tt and ss, dev runs). Cause: the load poly
+   (+6.5 % from -40 to 85 C) and the triode pfet's mobility both slow the ring
+   when hot; the regular pair offset part of it (6.6 % at tt, 0.4 V in the same
+   dev run with the regular pair), the lvt pair does not, and the regular pair
+   cannot come back (note 7). Fix: tail currents that rise with temperature
+   (note 33): 4.28 % at tt, 6.58 % at ss, 2.63 % at ff (tuning, dev runs).
 
 ## Tail bias and V-to-I converter
 
@@ -168,93 +168,114 @@ BENCH --corner C`.
     and disabled ff, dev runs). Fix: two L=8 devices in series: 5.9 uA
     (disabled ff, dev run).
 
+33. **Tail current flat with temperature.** With IREF flat, a unit carried
+    21.1 / 20.6 / 20.3 uA at -40 / 27 / 85 C (tt, dev op runs), and the ring
+    slowed 8 to 12 % when hot (note 10). Fix: the reference resistor split
+    (11.5 + 2.5 um) with the reference bottom's gate on the tap, about 65 mV
+    above NB, so the units run nearer weak inversion than the reference and
+    their share of IREF grows with the thermal voltage: 18.5 / 20.1 / 20.8 uA
+    (+11 %), with the reference bottom at 0.55 of a unit to keep 20 uA at 27 C.
+    R0b of 1, 1.5, 2 and 2.5 um gave +3.3, +6.0, +8.7 and +11.2 % (tt, dev op
+    runs); ss needed the most. No current was added.
+34. **Reference width scaled by the current ratio overshot.** W = 2.4 from
+    the ratio measured at W = 4 gave 700 uA a ring tail instead of 577 (tt,
+    dev op run): the NC branch copies the same ratio, raises NC and the tails'
+    Vds. Fix: the width searched with the whole bias loop in place (W = 2.2).
+35. **IOFS settling at ff after the split.** iofs_settle read 11.9 ns at ff
+    (bias_enable ff, dev run; 3 ns row): NB reaches the reference gate only
+    through the divider and the smaller reference has less gm, so the tails'
+    80 mV enable bump on NB decays more slowly and the 30 ns filter on nbf
+    keeps more of it. A capacitor across R0b (0.3 or 1 pF, scratch deck) did
+    not help. Fix: the charge-cancelling device xmdm at W = 2.4 (2.0 to
+    2.6 ns at tt, ss, ff).
+
 ## Output buffer
 
-33. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
+36. **Minimum self-biased inverter** at ss 1.62 V -40 C had 0.7 uA of bias and
     a gain below 1: outputs stuck at every frequency. Cause: Vtn + |Vtp| near
     VDD. Fix: a 4 kOhm CML load (0.8 V a side) and a 3x wider inverter.
-34. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
+37. **Low-Vt, L = 0.35 converter** did not work: its trip point missed the
     regular chain's by 40 to 55 mV at ss, and L = 0.35 was slow. Fix: regular
     devices everywhere with one Wp/Wn ratio.
-35. **Strong cross-coupled inverters** held the latch when the chain's drive was
+38. **Strong cross-coupled inverters** held the latch when the chain's drive was
     weak (ss, 3.3 GHz): the outputs froze. Fix: a weak latch, a fifth of the
     third stage.
-36. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
+39. **Common duty error** (48.2% both sides with 0.5 V CML swing at tt). Cause:
     even-order distortion from the tail node and uneven chain edges. Fix: the
     larger swing and the wider converter (51.2%).
 
-37. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
+40. **Output buffer current at 3.4 GHz.** The first-cut buffer made the whole
     IP draw 4.029 mA at tt, 1.2 V, code 0 against the 4.0 mA row (`signoff sim
     ... startup --corner tt`). Cause: its last stage's C*V*f into the load
     (0.98 mA of 1.84 mA at 3.4 GHz). Not yet fixed in the buffer: with the
     short ring cascode the tails carry 0.585 mA, which brought the IP to
     3.82 mA; the buffer still takes 1.84 mA at 3.4 GHz against its 1.6 mA budget.
-38. **Three inverters instead of four** in the converter chain gave 1.63 mA at
+41. **Three inverters instead of four** in the converter chain gave 1.63 mA at
     tt but stuck at ss 2.45 GHz: the larger second stage loaded the self-biased
     stage, whose output fell to 0.6 to 0.9 Vpp. Fix: four inverters, light
     second stage.
-39. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
+42. **Two AC-coupled self-biased stages in series**: at ss 1.9 GHz the output
     reached 66% of VDD, duty 34%. Dropped.
-40. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
+43. **Last stage Wp/Wn of 2 to 2.5**: duty 43 to 47% at tt and ff, ss reached
     only 88% of VDD: its trip point sat below the self-biased stage's. Fix:
     Wp/Wn = 3 in every stage.
-41. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
+44. **Chain downsized** (1.77 mA at tt) gave 44.5 to 46.7% duty at ss 2.45 GHz.
     Reverted.
-42. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
+45. **Rf of 25 kOhm**: ss start-up 2 ns but ss duty at 1.1 Vpp 45.95%: the
     rail-to-rail output drives current ripple through Rf onto the input.
     Fix: 40.5 kOhm.
-43. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
+46. **Converter recovery at enable**: 6.1 ns from EN to toggling at ss 2.45 GHz
     with 80 fF and 60 kOhm (the input recovers from VDD through Rf*C). Fix:
     53 fF and 40.5 kOhm, about 3 ns.
-44. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
+47. **Buffer stuck at ss above 2.8 GHz** (still open): at ss, -40 C, Vtn + |Vtp|
     is about VDD, the chain's signals are sine-like and their average drifts,
     so the last stage stops switching (dev buffer bench, sine input).
 
-45. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
+48. **Buffer stuck at ss at 3.0 to 3.1 GHz**: the self-biased inverter rests at
     5 uA at ss (85 uA at tt, 245 uA at ff), so it switches only large-signal
     and needs swing on its input; the CML load pole (about 4.5 kOhm, 20 fF,
     near 1.8 GHz) cut that swing to 0.70 Vpp at 3.1 GHz. Fix: 240 uA CML tail.
-46. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
+49. **Chain average drifting at ss, 3.1 GHz**: duty 66 to 90% (low level stuck)
     with the 1.8/5.4 self-biased stage into 0.8/2.4, 16 to 29% with 1.2/3.6
     next: the self-biased stage's fanout with the weak ss pfet. Fix: 2.4/7.2
     into 1.2/3.6.
-47. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
+50. **Pin stage pull-up at ss**: with an ideal 60 ps square input, 4/12
     reached 91% of VDD at 3.1 GHz and 3/9 only 77%. Fix: 4/13.
-48. **Separately biased n and p gates** (two caps, replica bias): rails at ss
+51. **Separately biased n and p gates** (two caps, replica bias): rails at ss
     but duty 28 to 42% at ss, 55 to 68% at tt; nothing holds the stage's
     output average. Rejected.
-49. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
+52. **lvt self-biased stage**: trip point off the regular chain's, 31 to 37%
     duty at tt and ff. Rejected.
-50. **A second AC-coupled self-biased stage, or a latch on its output**: the
+53. **A second AC-coupled self-biased stage, or a latch on its output**: the
     chain stuck or latched at ss. Rejected.
 
 ## Measurement
 
-51. **Noise taken for oscillation.** A ring whose tails were off (a first dev
+54. **Noise taken for oscillation.** A ring whose tails were off (a first dev
     run from `uic`) read 11 GHz: numerical noise about zero crossed zero.
     Fix: `frequency` requires 20 mV peak to peak and counts edges with
     hysteresis; a test holds noise about zero to an error.
-52. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
+55. **fT overstated in the sizing tables.** BSIM4's cgg leaves out the overlap
     capacitances, so fT read 1.7x high. Fix: add cgso + cgdo + cgbo, checked
     against an AC gate-current probe (4.90 fF against 4.92 fF at tt, 0.8 V).
-53. **Swing overstated in the delay table.** Max - min of the output included
+56. **Swing overstated in the delay table.** Max - min of the output included
     overshoot (0.654 V against 0.608 V settled at ff). Fix: the mean level
     over the last 150 ps before each edge, with a 2% settling check.
-54. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
+57. **ngspice -b exits 0 on errors.** An invalid saved vector still gave exit
     code 0. Fix: the sizing scripts scan the log for error lines and read
     wrdata strictly.
-55. **libngspice ran without the sign-off's settings.** Command benches drive
+58. **libngspice ran without the sign-off's settings.** Command benches drive
     ngspice through libngspice from the project's root, where no .spiceinit is
     read: no ngbehavior=hsa, no num_threads=1, and the model check stopped ss
     runs on a kit bin with a negative Pclm (vtoi keeper, L=20 W=0.42). Fix:
     tools/spice.py sets the same five options before any deck is read.
-56. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
+59. **Noise input source not found.** `.noise` with "VCT" only warned ("not in
     circuit"): ngspice names sources in lower case. Fix: lower-case names and
     the noise bench fails on any "not in circuit", "aborted" or "without
     convergence" line.
-57. **Device noise shares missed the MOS devices**, whose vectors are named
+60. **Device noise shares missed the MOS devices**, whose vectors are named
     onoise.m...; fix: totals by name prefix.
-58. **Carrier search did not close.** Plain regula falsi kept one end and
+61. **Carrier search did not close.** Plain regula falsi kept one end and
     stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
     Fix: the Illinois variant, 8 steps, 2 MHz.
 
