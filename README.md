@@ -40,8 +40,8 @@ fastest band. One block a file in `circuit/`: `tailbias`, `vtoi`,
 ## Results
 
 All figures below are from the **schematic** (no layout is drawn yet): the
-sign-off run `signoff run signoff/lugsail_ring.toml` of 2026-12-25 on this
-tree (ngspice-45, sky130A; corners tt 1.80 V 27 C, ss 1.62 V -40 C with res
+sign-off run `signoff run signoff/lugsail_ring.toml` that `.ci/run` made on
+a clean clone of this tree on 2026-12-25 (ngspice-45, sky130A; corners tt 1.80 V 27 C, ss 1.62 V -40 C with res
 and cap high, ff 1.98 V 85 C with res and cap low, each bench at -40, 27 and
 85 C where its row asks). The table is printed from that run's report by
 `tools/results_table.py`; each line is the row's worst figure and where it
@@ -70,9 +70,9 @@ The trim picks code 0 at ss and code 6 at ff.
 | `supply_current` | pass | 3.5501 mA (at most 4) at tt; 2 values from 2.9999 to 3.5501 |
 | `buffer_stability` | pass | 0.06853 dB (at most 1) at ff; 3 values from 0.04517 to 0.06853 |
 | `model_agreement` | fail | there is no [[bench]] named model yet |
-| `bias_nc_settle` | pass | 2.1197 ns (at most 3) at ss; 3 values from 1.717 to 2.1197 |
-| `bias_iofs_settle` | pass | 2.57424 ns (at most 3) at ss; 3 values from 2.0293 to 2.5742 |
-| `bias_vp_settle` | fail | 19.116 ns (at most 4) at tt; 3 values from 16.968 to 19.116, 3 outside |
+| `bias_nc_settle` | pass | 2.10533 ns (at most 3) at ss; 3 values from 1.6958 to 2.1053 |
+| `bias_iofs_settle` | pass | 2.59589 ns (at most 3) at ss; 3 values from 2.0723 to 2.5959 |
+| `bias_vp_settle` | fail | 19.1151 ns (at most 4) at tt; 3 values from 17.066 to 19.115, 3 outside |
 | `vtoi_bandwidth` | fail | 31.2612 MHz (at least 50) at ss; 3 values from 31.261 to 44.861, 3 outside |
 | `control_range_oscillates` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
 | `control_range_monotonic` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
@@ -173,7 +173,8 @@ What the numbers say:
 
 ## Timing
 
-Seconds per transient, from the same sign-off run (8 cores, one ngspice
+Seconds per transient, from the sign-off run of 2026-12-25 before that CI run,
+on the same circuits (8 cores, one ngspice
 thread a run). Transients are 16 ns unless said; the bench logs print their
 own counts and times where they loop.
 
@@ -191,7 +192,9 @@ own counts and times where they loop.
 | the planted fault (startup row at 9 corner-temperatures) | 1 | 2 a corner | about 24 | 97 in all |
 
 The `spec` check took 656 s and the fault 97 s: about 13 minutes for
-`signoff run`. CI_TIME
+`signoff run`. The whole `.ci/run` on a clean clone with an empty HOME took
+803 s (pip install, 33 tests in 0.4 s, `signoff run` with spec 698 s and the
+fault 102 s), inside the 30 minutes CI aims at.
 
 ## What is not here yet
 
