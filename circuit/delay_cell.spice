@@ -11,7 +11,7 @@
 * much; at ss -40 C, 1.62 V the regular pair left the tail node at 0.37 V
 * (0.29 V at its lowest) and the cascode at the edge of triode, and the ring
 * alone pushed 160 MHz/V (dev run, NB, NC and VP held by ideal sources); with
-* this pair and NC 0.1 V higher, 77 MHz/V (same dev run).
+* this pair and NC 0.08 V higher, 77 MHz/V (same dev run, 1.75 kohm loads).
 * Body on the common source (the pair in its own p-well over deep n-well in
 * the drawn core): no body effect, so the tail node rides VDD one Vgs under
 * the inputs without Vt growing with it; halves the ring's supply pushing at
@@ -30,11 +30,13 @@ XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3
 * -40 C, 1.62 -> 1.80 V: 867 MHz/V with L=0.5 W=128, 100 MHz/V with this
 * device and the first cut's 1.43 kohm loads). NC sits about 0.1 V higher than
 * the first cut's, so MID (its source) is 0.25 to 0.41 V, over the bottom
-* device's Vdsat at every corner (tailbias dev operating points)
+* device's Vdsat at every corner (tailbias dev operating points with 32-unit
+* tails, before the tailbias reference tap; not rerun since)
 XM3 TAIL NC MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
 XM4 MID NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=112 nf=28 ad=16.24 as=17.4 pd=128.03 ps=137.31
 * loads: res_high_po w=0.69 l=3.09 = 2.0 kohm at tt 27 C (18 ohm + 640 ohm/um,
-* dev run of the kit's scalable model): I*R about 1.1 V at the slow end of tt;
+* dev run of the kit's scalable model): I*R = 28 x 20 uA x 2.0 kohm = 1.1 V, by
+* hand (the triode load lowers it at the fast end);
 * l=2.2 left the ring's swing at ff 85 C, VCTRL 1.2 V at 0.41 Vpp (tuning ff),
 * l=2.7 with 32 tail units gave 0.51 Vpp; l=3.09 goes with the 28 units (same
 * I*R): 0.54 Vpp (tuning ff, dev run). Body on VSS (the substrate under the poly)

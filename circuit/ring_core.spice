@@ -18,7 +18,8 @@ XB3N X3N VSS B2 B1 B0 B2B B1B B0B band_bank
 * fixed node capacitance: MIM 4.2 x 4.2 um = 35 fF (2.0 fF/um2), sets C0 and
 * so the band centre. 4.1 x 4.1 with the lvt pair and 2.0 kohm loads trimmed ss
 * to code 0 with f_lo 2394.6 MHz (ss, -40 C, 1.98 V, 0.4 V), over the 2380 MHz
-* row (tuning ss, dev run); 1.7 % more node capacitance centres ss's code 0
+* row (tuning ss, dev run); with 1.7 % more node capacitance (and the later tail
+* bias) ss's code 0 gives f_lo 2226.4 and f_hi 2590.6 MHz (tuning ss, sign-off run)
 XF1P X1P VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 XF1N X1N VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 XF2P X2P VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2

@@ -94,9 +94,10 @@ xmpm NC gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=24 as=6.96 ad=6.96 ps=48.58 
 * 0.2x copy: 8 uA pull-up of the boost's sense node (fast enough to hand over
 * within about 0.1 ns)
 xmpc nh1 gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2.4 as=0.696 ad=0.696 ps=5.38 pd=5.38
-* NC diode: W=2.2 (it was 3.2) puts NC about 0.1 V higher, 1.06 to 1.21 V over the
-* corners, temperatures and supplies (dev op runs), so the ring tails' MID sits 0.25
-* to 0.41 V, over the bottom device's Vdsat, and the lvt pair's tail node leaves the
+* NC diode: W=2.2 (it was 3.2) puts NC about 0.1 V higher: 1.06 to 1.21 V over the
+* corners, temperatures and supplies, with the ring tails' MID at 0.25 to 0.41 V,
+* over the bottom device's Vdsat (dev op runs made before the reference tap above
+* and with 32-unit tails; not rerun since), so the lvt pair's tail node leaves the
 * short cascode saturated at ss -40 C, 1.62 V; L=1 keeps the Vov with a small area;
 * its 1/gm sets the final settling
 xmd  NC NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.2 as=0.638 ad=0.638 ps=4.98 pd=4.98
