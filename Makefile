@@ -4,7 +4,11 @@
 #   make test     the measurement tests, then `signoff run` on each configuration
 #   make tables   remake the sizing tables in sizing/ from ngspice sweeps of the kit
 #   make plan     the band bank's figures for the frequency plan, at each corner
-#   make curves   the tuning curves at tt; make plots draws docs/tuning_tt.png
+#   make curves   the tuning curves at tt; make plots draws doc/tuning_tt.png
+#   make layout   draws the core: build/gds/ring_core.gds (layout/ring_core.py);
+#                 make layout-plot draws doc/ring_core_layout.png from it
+#   make crossings  the blocks' shortest benches at the crossed corners, once,
+#                 outside CI (benches/crossings.toml; results in doc/crossings.md)
 # The sign-off tool `signoff`, ngspice (with libngspice) and the SKY130 kit at
 # $(PDK_ROOT)/sky130A are tools of the machine; only SIGNOFF PASS is signed off.
 
@@ -12,7 +16,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install check-tools main test pytest signoff tables plan curves plots
+.PHONY: all install check-tools main test pytest signoff tables plan curves plots layout layout-plot crossings
 
 all: install main
 
@@ -31,12 +35,12 @@ main:
 	signoff sim signoff/lugsail_ring.toml tuning --corner tt
 	signoff sim signoff/lugsail_ring.toml startup --corner tt
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests sizing
 
-signoff:
+signoff: layout
 	@for c in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || exit 1; \
@@ -55,6 +59,25 @@ plan:
 curves:
 	signoff sim signoff/lugsail_ring.toml curves --corner tt --out build/dev/curves
 
-plots:
-	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) docs/plots.py
+plots: install
+	$(PYTHON) doc/plots.py
+
+# the drawn core (gdstk); the GDS is built, never committed
+layout:
+	$(PYTHON) layout/ring_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+# the crossed corners, once, outside CI: each block's shortest bench at each
+# crossing of benches/crossings.toml, one run folder a bench and crossing
+XBENCHES := bias_enable vtoi_sweep stability startup carrier duty
+XCORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
+crossings: layout
+	@mkdir -p build
+	@for b in $(XBENCHES); do for c in $(XCORNERS); do \
+	  echo "== crossings: $$b at $$c"; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$${b}_$$c \
+	    > build/crossings_$${b}_$$c.log 2>&1 || echo "   $$b at $$c: FAILED (build/crossings_$${b}_$$c.log)"; \
+	  tail -n 4 build/crossings_$${b}_$$c.log; \
+	done; done

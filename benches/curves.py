@@ -4,7 +4,7 @@ no row judges it, so `signoff run` does not run it).
 At the corner's process, supply and temperature: f against VCTRL (0 to VDD
 in 9 steps) at every band code 0..7; 72 transients. Writes curves.csv
 (code, vctrl_v, f_mhz, ring_swing_vpp) into $SIGNOFF_DIR, which
-docs/plots.py turns into the datasheet's plot. Prints points = the number of
+doc/plots.py turns into the datasheet's plot. Prints points = the number of
 points measured.
 """
 import csv

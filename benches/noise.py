@@ -17,10 +17,15 @@ Runs, all in one ngspice process (libngspice):
    its own OUTP, so it sits at the balanced level of a ring node and drives
    both inputs of B with it: B is at the operating point of a ring stage at
    its crossing (pair balanced), and sees no differential input. B is loaded
-   by C and every node carries what ring_core puts on a ring node (band_bank
-   at CODE, the 4.5 x 4.5 um MIM, 3 fF of wire). The fixture resistors of the
-   VCTRL and IREF sources are noiseless (noisy=0): their noise is the PLL's
-   and the reference's, not the IP's.
+   by C and every node carries what ring_core puts on its ring node X1P: a
+   band_bank at CODE, and the fixed node MIM and any other capacitance on X1P
+   (the extracted wiring, once ring_core is drawn) as read from ring_core in
+   the netlist the bench is given (node_load). Each cell's TAIL carries what
+   lugsail_ring hangs on ring_core's T1 (the isolated p-well's junction to
+   the deep n-well), read from circuit/lugsail_ring.spice, and any capacitance
+   on T1 inside ring_core (tail_load). The fixture resistors of the VCTRL and
+   IREF sources are noiseless (noisy=0): their noise is the PLL's and the
+   reference's, not the IP's.
 
 Formulas (McNeill, "Jitter in ring oscillators"; Hajimiri, Limotyrakis and
 Lee, "Jitter and phase noise in ring oscillators"):
@@ -77,6 +82,8 @@ IDREF 0 iref {diref}
 NOISE_DECK = """* lugsail-ring noise fixture (written by benches/noise.py)
 .include {header}
 .include {netlist}
+* lugsail_ring, not instanced: it brings what it includes for the tail loads
+.include {top}
 VDD vdd 0 {vdd}
 * control: the loop-filter source, its resistor noiseless (the PLL's noise)
 VCT vct_src 0 dc {vctrl} ac 1
@@ -96,20 +103,154 @@ VB0 b0 0 {b0}
 VB2B b2b 0 {b2b}
 VB1B b1b 0 {b1b}
 VB0B b0b 0 {b0b}
+{cells}
 * A: inputs on its own OUTP, the balanced level of a ring node
-XA vdd 0 ap ap ap an nb nc vp delay_cell
+XA vdd 0 ap ap ap an nb nc vp ta delay_cell
 * B: the stage whose output noise is measured, both inputs at the balanced level
-XB vdd 0 ap ap bp bn nb nc vp delay_cell
+XB vdd 0 ap ap bp bn nb nc vp tb delay_cell
 * C: the next stage, B's load
-XC vdd 0 bp bn cp cn nb nc vp delay_cell
+XC vdd 0 bp bn cp cn nb nc vp tc delay_cell
+* the loads of ring_core's ring node X1P on every node, of its tail T1 on
+* every tail (read from the netlists, see node_load and tail_load)
 {loads}
 .end
 """
 
-# what ring_core puts on each ring node (keep equal to circuit/ring_core.spice)
-NODE_LOAD = """XBK{n} {n} 0 b2 b1 b0 b2b b1b b0b band_bank
-XF{n} {n} 0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-CW{n} {n} 0 3f"""
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def read_subckts(path, seen=None):
+    """{name: (ports, [element lines])} of every .subckt in a SPICE file (names,
+    nodes and models in lower case; continuation lines joined, comments
+    dropped, .include files followed). A missing file raises SpiceError."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return {}
+    seen.add(path)
+    try:
+        with open(path) as fh:
+            raw = fh.read().splitlines()
+    except OSError as exc:
+        raise SpiceError(f"cannot read {path}: {exc}") from exc
+    lines = []
+    for ln in raw:
+        ln = ln.split("$")[0].rstrip() if " $" in ln else ln.rstrip()
+        if not ln.strip() or ln.lstrip().startswith("*"):
+            continue
+        if ln.lstrip().startswith("+") and lines:
+            lines[-1] += " " + ln.lstrip()[1:]
+        else:
+            lines.append(ln.strip())
+    out, cur = {}, None
+    for ln in lines:
+        words = ln.lower().split()
+        if words[0] == ".include":
+            inc = ln.split(None, 1)[1].strip().strip("'\"")
+            out.update(read_subckts(os.path.join(os.path.dirname(path), inc), seen))
+        elif words[0] == ".subckt":
+            cur = (words[2:], [])
+            out[words[1]] = cur
+        elif words[0] == ".ends":
+            cur = None
+        elif cur is not None and not words[0].startswith("."):
+            cur[1].append(ln)
+    return out
+
+
+def element(line):
+    """(name, nodes, model or value, params) of an element line; for an
+    instance the model is the last word before its parameters."""
+    words = line.split()
+    plain = [w for w in words if "=" not in w]
+    params = [w for w in words if "=" in w]
+    name = plain[0].lower()
+    if name[0] == "c":
+        return name, [n.lower() for n in plain[1:3]], plain[3] if len(plain) > 3 else "", params
+    return name, [n.lower() for n in plain[1:-1]], plain[-1].lower(), params
+
+
+def caps_on(cells, cell, net):
+    """The capacitors on one net of a cell, as (kind, other node, text): each
+    MIM of the kit (kind 'mim', text its model and parameters) and each plain
+    capacitor (kind 'c', text its value and parameters). Devices and cell
+    instances on the net are not loads here (the fixture has its own)."""
+    if cell not in cells:
+        raise SpiceError(f"no .subckt {cell} in the netlist")
+    found = []
+    for line in cells[cell][1]:
+        name, nodes, model, params = element(line)
+        if net not in nodes:
+            continue
+        if name[0] == "c":
+            other = nodes[1] if nodes[0] == net else nodes[0]
+            found.append(("c", other, " ".join([model] + params)))
+        elif name[0] == "x" and model == MIM and len(nodes) == 2:
+            other = nodes[1] if nodes[0] == net else nodes[0]
+            found.append(("mim", other, " ".join([MIM] + params)))
+    return found
+
+
+def node_load(cells):
+    """What ring_core (in the netlist the bench is given) puts on its ring
+    node X1P besides the cells' own devices and the band bank: its fixed node
+    MIM (to VSS) and any other capacitance (the extracted wiring of a drawn
+    core). Returns SPICE lines with {n} for the fixture's node. A MIM from X1P
+    to another net is a band bank's unit in a flat (extracted) ring_core: the
+    fixture's band_bank stands for it. A plain capacitor to a net other than
+    VSS is put to ground: the fixture has no such net. A ring_core without a
+    fixed MIM from X1P to VSS raises SpiceError."""
+    lines, mims = [], 0
+    for k, (kind, other, text) in enumerate(caps_on(cells, "ring_core", "x1p")):
+        if kind == "mim":
+            if other != "vss":
+                continue
+            lines.append(f"XF{k}{{n}} {{n}} 0 {text}")
+            mims += 1
+        else:
+            lines.append(f"CW{k}{{n}} {{n}} 0 {text}")
+    if mims == 0:
+        raise SpiceError("ring_core: no fixed node MIM from X1P to VSS in the netlist")
+    return lines
+
+
+def tail_load(cells, top_path):
+    """What the level above hangs on ring_core's first tail T1 (the elements
+    of lugsail_ring on T1 other than ring_core itself: the p-well junction),
+    with any capacitance on T1 inside ring_core. Returns SPICE lines with {n}
+    for the fixture's tail; lugsail_ring's VDD and VSS become vdd and 0, and
+    any other net of such an element raises SpiceError."""
+    top = read_subckts(top_path).get("lugsail_ring")
+    if top is None:
+        raise SpiceError(f"no .subckt lugsail_ring in {top_path}")
+    _ports, body = top
+    core = [element(ln) for ln in body if element(ln)[2] == "ring_core"]
+    if len(core) != 1:
+        raise SpiceError(f"lugsail_ring holds {len(core)} ring_core instances, not 1")
+    core_ports = cells["ring_core"][0]
+    if "t1" not in core_ports:
+        raise SpiceError("ring_core has no port T1")
+    t1 = core[0][1][core_ports.index("t1")]
+    lines = []
+    for ln in body:
+        name, nodes, model, params = element(ln)
+        if t1 not in nodes or model == "ring_core":
+            continue
+        mapped = []
+        for node in nodes:
+            if node == t1:
+                mapped.append("{n}")
+            elif node in ("vdd", "vss"):
+                mapped.append({"vdd": "vdd", "vss": "0"}[node])
+            else:
+                raise SpiceError(f"lugsail_ring: {name} on the tail ties it to {node}, "
+                                 "which the noise fixture does not have")
+        words = ln.split()
+        lines.append(" ".join([f"{words[0]}{{n}}"] + mapped + words[1 + len(nodes):]))
+    for k, (kind, other, text) in enumerate(caps_on(cells, "ring_core", "t1")):
+        prefix = "XT" if kind == "mim" else "CT"
+        lines.append(f"{prefix}{k}{{n}} {{n}} 0 {text}")
+    return lines
 
 
 def at_freq(freq, dens, f):
@@ -213,10 +354,31 @@ def main():
 
     # --- .noise on the fixture, in the same ngspice process -------------------
     bits = [(CODE >> k) & 1 for k in (2, 1, 0)]
-    loads = "\n".join(NODE_LOAD.format(n=n) for n in ("ap", "an", "bp", "bn", "cp", "cn"))
+    netlist = vco.env("SIGNOFF_NETLIST")
+    cells = read_subckts(netlist)
+    # the ring node's load as ring_core has it: a band bank at CODE (the fixture
+    # sets the code), then the fixed node MIM and any wiring read from ring_core
+    node = node_load(cells)
+    # the tail's: lugsail_ring's p-well junction on T1, and ring_core's wiring
+    top = os.path.join(vco.ROOT, "circuit", "lugsail_ring.spice")
+    tail = tail_load(cells, top)
+    print("# ring node load read from ring_core (X1P): "
+          + "; ".join(ln.replace("{n}", "N") for ln in node))
+    print("# tail load read from lugsail_ring and ring_core (T1): "
+          + ("; ".join(ln.replace("{n}", "T") for ln in tail) if tail else "none"))
+    loads = []
+    for n in ("ap", "an", "bp", "bn", "cp", "cn"):
+        loads.append(f"XBK{n} {n} 0 b2 b1 b0 b2b b1b b0b band_bank")
+        loads += [ln.replace("{n}", n) for ln in node]
+    for n in ("ta", "tb", "tc"):
+        loads += [ln.replace("{n}", n) for ln in tail]
+    # the delay cell and band bank come with ring_core's schematic; an
+    # extracted ring_core is flat, and then the fixture takes them from circuit/
+    own = [f".include {os.path.join(vco.ROOT, 'circuit', c + '.spice')}"
+           for c in ("delay_cell", "band_bank") if c not in cells]
     text = NOISE_DECK.format(
-        header=vco.env("SIGNOFF_HEADER"), netlist=vco.env("SIGNOFF_NETLIST"), vdd=vdd,
-        vctrl=VCTRL, code=CODE, loads=loads,
+        header=vco.env("SIGNOFF_HEADER"), netlist=netlist, top=top, vdd=vdd,
+        vctrl=VCTRL, code=CODE, loads="\n".join(loads), cells="\n".join(own),
         b2=vdd * bits[0], b1=vdd * bits[1], b0=vdd * bits[2],
         b2b=vdd * (1 - bits[0]), b1b=vdd * (1 - bits[1]), b0b=vdd * (1 - bits[2]))
     deck = os.path.join(sdir, "noise_fixture.sp")
@@ -227,10 +389,11 @@ def main():
     ng.cmd(f"option temp={temp:g}")
     check_lines("op", ng.cmd("op"))
     vbp, vbn, vap = (float(ng.vec(n)[0]) for n in ("v(bp)", "v(bn)", "v(ap)"))
-    vvp, vnb = float(ng.vec("v(vp)")[0]), float(ng.vec("v(nb)")[0])
+    vvp, vnb, vtb = (float(ng.vec(n)[0]) for n in ("v(vp)", "v(nb)", "v(tb)"))
     idd = -float(ng.vec("vdd#branch")[0])
     print(f"# fixture op: V(ap) {vap:.4f}, V(bp) {vbp:.4f}, V(bn) {vbn:.4f}, "
-          f"V(VP) {vvp:.4f}, V(NB) {vnb:.4f} V, I(VDD) {idd * 1e3:.3f} mA")
+          f"V(TAIL of B) {vtb:.4f}, V(VP) {vvp:.4f}, V(NB) {vnb:.4f} V, "
+          f"I(VDD) {idd * 1e3:.3f} mA")
     if abs(vbp - vbn) > 1e-3 or not 0.1 < vdd - vbp < 1.0:
         raise SpiceError("noise fixture: stage B is not at a balanced ring operating point")
 

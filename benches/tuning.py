@@ -1,11 +1,13 @@
 """tuning: the band trimmed at 27 C and 1.8 V, then held; control at both
-ends (and mid) at -40, 27 and 85 C, at the corner's supply and (issue 4,
-case 1) both control ends also at 1.62 and 1.98 V for the same process.
+ends (and mid) at -40, 27 and 85 C, at the corner's supply and both control
+ends also at 1.62 and 1.98 V for the same process.
 
 Prints (architecture, "Benches and figures"): f_lo_mhz (max over T and
 supply of f at 0.4 V), f_hi_mhz (min at 1.2 V), drift_pct, ring_swing_vpp,
 out_low_pct, out_high_pct, duty_min_pct, duty_max_pct, band, kvco_mhz_v.
 Lines starting with '#' are the record behind them (the frequency plan).
+The output figures of a point whose outputs do not run at the ring's
+frequency within 0.5 % are the failing ones (benches/vco.py, out_figures).
 """
 import sys
 import time
@@ -31,7 +33,7 @@ def main():
     swings, lows, highs, duties = [], [], [], []
     points = [(vdd_c, t, v) for t in TEMPS for v in (0.4, 0.8, 1.2)]
     points += [(s, t, v) for s in SUPPLIES if abs(s - vdd_c) > 1e-6 for t in TEMPS for v in (0.4, 1.2)]
-    dead = []
+    dead, bad_out = [], []
     for vdd, temp, vctrl in points:
         w = bench.tran(TSTOP_NS, vctrl, band, vdd, temp)
         o = vco.out_figures(w, vdd, settle)
@@ -44,11 +46,14 @@ def main():
             print(f"# point vdd {vdd:.2f} temp {temp:g} vctrl {vctrl:.1f}: the ring does not "
                   f"oscillate ({exc})")
         f[(vdd, temp, vctrl)] = fr
-        outs = "outputs do not toggle" if o["f_mhz"] is None else "outputs toggle"
+        outs = (f"outputs at {o['f_mhz']:.1f} MHz" if o["ok"] else
+                f"outputs fail: {o['why']}")
         if fr is not None:
             print(f"# point vdd {vdd:.2f} temp {temp:g} vctrl {vctrl:.1f}: f {fr:.1f} MHz, "
                   f"ring swing {min(sw):.3f} Vpp, out {o['low_pct']:.1f}..{o['high_pct']:.1f} %, "
                   f"duty {o['duty'][0]:.2f}/{o['duty'][1]:.2f} %, {outs}")
+        if not o["ok"]:
+            bad_out.append((vdd, temp, vctrl))
         if vctrl != 0.8:
             swings.append(min(sw))
         lows.append(o["low_pct"])
@@ -60,6 +65,9 @@ def main():
     print(f"duty_min_pct = {M.worst_min(duties):.3f}")
     print(f"duty_max_pct = {M.worst_max(duties):.3f}")
     print(f"band = {band}")
+    if bad_out:
+        print(f"# {len(bad_out)} points whose outputs fail (failing output figures): "
+              + ", ".join(f"{v:.2f} V {t:g} C {c:.1f} V" for v, t, c in bad_out))
     if dead:
         # a frequency figure is not made up for a ring that does not run: the
         # frequency rows stay unmeasured, which fails them

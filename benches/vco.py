@@ -110,11 +110,16 @@ class Vco:
             self.save += [f"v({n})" for n in NODES_RING if f"v({n})" not in self.save]
         self.runs = 0
 
-    def tran(self, tstop_ns, vctrl, code, vdd, temp, en0=1, ten_ns=1.0, step_ps=2.0,
+    def tran(self, tstop_ns, vctrl, code, vdd, temp, en0=1, ten_ns=1.0, step_ps=5.0,
              ramp_ns=None):
         """One transient; returns a dict of NumPy arrays by vector name.
         en0 = 0 raises EN at ten_ns; ramp_ns ramps VDD from 0 at ten_ns with
-        EN following it (EN tied to VDD)."""
+        EN following it (EN tied to VDD).
+        step_ps is the largest time step. 5 ps against the former 2 ps, on
+        the extracted core (ss devices, 1.98 V, -40 C, code 2, 0.8 V, 16 ns):
+        ring 2171.00 MHz both, swing 0.5965 Vpp both, duty 50.419 / 50.439
+        against 50.419 / 50.443 %, 11.3 s against 15.8 s (dev run); the
+        kicks' 10 ps breakpoints and the truncation error set most steps."""
         ramp = ramp_ns is not None
         params = (("vctrl", vctrl), ("code", code), ("vdd", vdd), ("en0", 0 if ramp else en0),
                   ("ten", f"{ten_ns}n"), ("vdd0", 0 if ramp else 1),
@@ -147,24 +152,34 @@ def ring_frequency_mhz(w, t_settle):
 
 
 def out_figures(w, vdd, t_settle):
-    """The outputs: frequency (MHz, None when the outputs do not toggle), the
-    highest low and lowest high of either side (% of VDD) and each side's duty
-    cycle (%). A side that does not toggle is measured over the window: its
-    levels as they are, its duty as its time share above VDD/2 (0 or 100)."""
-    t, vp, vn = w["time"], w["v(outp)"], w["v(outn)"]
-    vd = vp - vn
+    """The outputs of one transient (tools/measure.py, output_figures): the
+    differential output's frequency (MHz, None when it is not measured), the
+    highest low and lowest high of either side (% of VDD), each side's duty
+    cycle (%), 'ok' and 'why'. The outputs must run at the ring's frequency
+    (X3P - X3N) within 0.5 %, cycle by cycle; a point whose outputs do not,
+    or whose ring does not run, gets the failing figures (100 % low, 0 % high,
+    duty 0 and 100). Only a side that never crosses VDD/2 is measured over the
+    window (its levels as they are, its duty as its time share above VDD/2),
+    which fails by itself."""
+    ring = w["v(xdut.x3p)"] - w["v(xdut.x3n)"]
+    o = M.output_figures(w["time"], w["v(outp)"], w["v(outn)"], vdd, ring, t_settle)
+    o["f_mhz"] = None if o["f_hz"] is None else o["f_hz"] / 1e6
+    return o
+
+
+def outputs_at_ring(w, vdd, t_from, tol=M.FREQ_TOL):
+    """None when both outputs and their difference run at the ring's
+    frequency (X3P - X3N) after t_from, within tol on the mean and cycle by
+    cycle, else the reason (tools/measure.py, side_at_ring and diff_at_ring)."""
+    t = w["time"]
+    ring = w["v(xdut.x3p)"] - w["v(xdut.x3n)"]
     try:
-        f = M.frequency(t, vd, t_settle) / 1e6
-        lo_p, hi_p = M.side_levels(t, vp, vd, vdd, t_settle)
-        lo_n, hi_n = M.side_levels(t, vn, -vd, vdd, t_settle)
-        duties = [M.duty_cycle(t, vp, vdd, t_settle), M.duty_cycle(t, vn, vdd, t_settle)]
-    except M.MeasureError:
-        f = None
-        lo_p, hi_p = M.window_levels(t, vp, vdd, t_settle)
-        lo_n, hi_n = M.window_levels(t, vn, vdd, t_settle)
-        duties = [M.time_share_high(t, vp, vdd, t_settle), M.time_share_high(t, vn, vdd, t_settle)]
-    return {"f_mhz": f, "low_pct": max(lo_p, lo_n), "high_pct": min(hi_p, hi_n),
-            "duty": duties}
+        for name in ("outp", "outn"):
+            M.side_at_ring(t, w[f"v({name})"], vdd, ring, t_from, what=name.upper(), tol=tol)
+        M.diff_at_ring(t, w["v(outp)"] - w["v(outn)"], ring, t_from, tol=tol)
+    except M.MeasureError as exc:
+        return str(exc)
+    return None
 
 
 def ip_current_ma(w, t_settle):

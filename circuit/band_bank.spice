@@ -6,16 +6,17 @@
 * VDD - Vt, so the switch's drain junction is reverse biased and small.
 * Ports: N VSS B2 B1 B0 B2B B1B B0B
 .subckt band_bank N VSS B2 B1 B0 B2B B1B B0B
-* Cu: 2.17 x 2.17 um MIM = 9.4 fF at tt (2.000 fF/um2, sizing passives table),
-* scaled with the node capacitance when the loads went to 1.75 kohm, aimed at a
-* span f(code 0)/f(code 7) >= 1.05 x f_ff/f_ss at one code, 27 C (frequency
-* plan); the measured span (1.57 to 1.77) falls short of that at tt and ff, but
-* the trim still lands inside the bank at every corner (README, frequency plan)
-XC0 N S0 sky130_fd_pr__cap_mim_m3_1 W=2.17 L=2.17
-XC1 N S1 sky130_fd_pr__cap_mim_m3_1 W=2.17 L=4.34
-XC2 N S2 sky130_fd_pr__cap_mim_m3_1 W=4.34 L=4.34
-* switches: Ron x C about 12 ps for each bit (Ron about 1.5 kohm um at 1.8 V gate,
-* 4.5 um for 11.5 fF); fingers of 4.5 um (a 3 um finger of a W=6 nf=2 device
+* Cu: one 2.5 x 2.5 um MIM, 12.5 fF at tt (2.000 fF/um2, sizing passives table),
+* bits 2.5 x 5.0 and 5.0 x 5.0 um; grown from 2.17 x 2.17 (9.4 fF) against the
+* smaller fixed node MIM of the drawn core (ring_core), so that the span
+* f(code 0)/f(code 7) is at least 1.05 f_ff/f_ss at one code, 27 C (frequency
+* plan): 1.817, 1.954, 1.686 at tt, ss, ff against 1.608 (plan, extracted core);
+* the first step s = Cu/C0 is 9.96, 11.64 and 8.36 %
+XC0 N S0 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC1 N S1 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=5.0
+XC2 N S2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+* switches: Ron x C about 4 ps for each bit (Ron about 1.5 kohm um at 1.8 V gate,
+* 4.5 um for 12.5 fF; sized for the former 9.4 fF unit and kept); fingers of 4.5 um (a 3 um finger of a W=6 nf=2 device
 * falls in a bin whose u0 goes negative at ff 85 C)
 XS0 S0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XS1 S1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.16

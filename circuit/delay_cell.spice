@@ -1,8 +1,10 @@
 * delay_cell: one source-coupled CML delay stage of the ring (first cut)
-* Ports: VDD VSS INP INN OUTP OUTN NB NC VP
+* Ports: VDD VSS INP INN OUTP OUTN NB NC VP TAIL
+* TAIL, the pair's common source and body, is a port so that the level above
+* can hang the isolated p-well's junction on it (see ring_core).
 * Junction areas: fingers of width W/nf with 0.29 um diffusions; shared
 * diffusions counted once (drains nf/2, sources nf/2 + 1 for even nf).
-.subckt delay_cell VDD VSS INP INN OUTP OUTN NB NC VP
+.subckt delay_cell VDD VSS INP INN OUTP OUTN NB NC VP TAIL
 * input pair: nfet_01v8_lvt L=0.15, W=16 (4 fingers of 4 um): 0.3 mA a device
 * at the crossing gives ID/W = 19 uA/um, gm/ID = 11.4 at ff 85 C (sizing gmid
 * table, nfet_01v8_lvt L=0.15, Vgs 0.65 V), so (gm/ID)(I*R)/2 >= 2.5 needs

@@ -12,21 +12,22 @@
 *     never move with EN (design review DR-1).
 *
 * Reference: a wide-swing cascode pair whose bottom's gate (ng) sits V_x = I*R0b
-* (about 65 mV) above NB. The units on NB therefore run at a lower current density
+* (84 mV at tt 27 C) above NB. The units on NB therefore run at a lower current density
 * than the reference, nearer weak inversion, where a fixed step of gate voltage
 * costs a share of current that shrinks as the thermal voltage grows: the unit
 * current rises with temperature while IREF is flat. That slope offsets the ring's
-* own fall of frequency with temperature (f rises about 0.36 % per % of tail
-* current). The reference bottom is 0.55 of a unit, so a unit still carries 20 uA
+* own fall of frequency with temperature at the middle and fast end of the control
+* range. The reference bottom is 0.47 of a unit, so a unit still carries 20 uA
 * at 27 C. Unit current over -40 / 27 / 85 C (one delay cell's tail, drain at 1.0 V,
-* dev op runs, schematic): tt 1.8 V 18.5 / 20.1 / 20.8 uA (+11.2 %), ss 1.62 V 17.6 /
-* 19.2 / 19.9 (+12.4 %), ff 1.98 V 20.0 / 21.4 / 22.1 (+9.9 %); the former plain
-* reference gave 21.1 / 20.6 / 20.3 uA at tt (-3.8 %). V_x is an absolute I*R: the
-* res corners move it (72 mV at ss, 58 at ff), so a unit carries 7 % less at ss and
-* 4 % more at ff than at tt; the band trim takes that up.
-* The drop across R0 (0.30 V at tt) puts the reference's bottom at the Vds of a
+* dev op runs of this subcircuit with the sign-off's corner files): tt 1.8 V 17.8 /
+* 20.0 / 21.1 uA (+18.6 %), ss 1.62 V 16.7 / 19.0 / 20.1 (+20.6 %), ff 1.98 V 19.5 /
+* 21.6 / 22.6 (+16.0 %); the former 2.5 um R0b gave +11.2, +12.4 and +9.9 %, the
+* plain reference -3.8 % at tt. V_x is an absolute I*R: the res corners move it,
+* so a unit carries less at ss and more at ff than at tt; the band trim takes that
+* up.
+* The drop across R0 (0.30 V at tt with the 2.5 um R0b, 0.32 V now) puts the reference's bottom at the Vds of a
 * tail's bottom (0.24 to 0.26 V against 0.22 to 0.35 V over temperature at tt) when
-* NC sits near the pin voltage P.
+* NC sits near the pin voltage P (op runs with the 2.5 um R0b, not rerun).
 * Everything else copies NB (through nbf): the NC branch and IOFS carry the same
 * temperature slope as the tails, so vtoi's clamp and floor cap rise with it too.
 * NC branch: a copy of the unit (2 units sunk from a PMOS diode, mirrored x2 = 80 uA)
@@ -39,20 +40,23 @@
 .subckt tailbias VDD VSS EN IREF NB NC IOFS
 * --- reference, always on -----------------------------------------------------
 * R0a: 11.5 um of 0.35 um res_high_po: 0.235 V at 19 uA (the fixture's 1 MOhm takes
-* 1 uA); with R0b the pin sits 0.30 V above NB, the former 14 um R0's drop plus the
-* second head
+* 1 uA); with R0b the pin sits 0.32 V above NB at tt 27 C (dev op run)
 xr0  IREF ng VSS sky130_fd_pr__res_high_po_0p35 L=11.5
-* R0b: 2.5 um, about 3.4 kOhm with its head: V_x = 65 mV at tt (58 to 72 over the res
-* corners), the tails' gate below the reference's. 1 um (37 mV) gave +3.3 % of unit
-* current over -40..85 C, 1.5 um +6.0, 2 um +8.7, 2.5 um +11.2 (tt, dev op runs); the
-* ss drift (the worst, 12 %) needed the largest
-xr0b ng NB VSS sky130_fd_pr__res_high_po_0p35 L=2.5
+* R0b: 3.5 um, about 4.4 kOhm with its head: V_x 82 to 87 mV over -40..85 C at
+* tt (dev op runs), the tails' gate below the reference's. 1 um gave +3.3 % of unit current over -40..85 C,
+* 1.5 um +6.0, 2 um +8.7, 2.5 um +11.2, 3.5 um +18.6 (tt, dev op runs). On the
+* extracted core the ss drift at the slow end (0.4 V) read 9.9 % with 2.5 um
+* and 8.75 % with 3.5 um (tuning ss); 4.5 um (W 1.62 below) read 8.25 % but
+* left the ring swing 0.512 Vpp at ss -40 C, 1.2 V (row: 0.5), and the rest of
+* the slow-end drift is the loads' (vtoi's floor device takes it)
+xr0b ng NB VSS sky130_fd_pr__res_high_po_0p35 L=3.5
 * cascode of the reference, gate at the pin: the unit cascode's size
 xmc0 NB IREF ns0 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* bottom of the reference, gate on ng: W=2.2 (0.55 of a unit) sets a unit at 20.1 uA
-* at tt 27 C; 2.1 gave 21.5 uA (the NC branch copies the same ratio and lifts the
-* tails' Vds, so the unit current moves 1.5 % per % of this width; dev op runs)
-xmb0 ns0 ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.2 as=0.638 ad=0.638 ps=4.98 pd=4.98
+* bottom of the reference, gate on ng: W=1.88 (0.47 of a unit) sets a unit at
+* 20.0 uA at tt 27 C with the 3.5 um R0b (W=2.2 with 2.5 um); the NC branch copies
+* the same ratio and lifts the tails' Vds, so the unit current moves 1.5 % per %
+* of this width (dev op runs)
+xmb0 ns0 ng VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.88 as=0.545 ad=0.545 ps=4.34 pd=4.34
 *
 * --- enable ---------------------------------------------------------------------
 * local inverter for EN-bar; minimum devices, it drives three small gates

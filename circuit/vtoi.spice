@@ -7,7 +7,12 @@
 * K = 16 by device ratio (about 18 to 21 measured).
 * - I_f: a wide nfet_01v8_lvt in weak inversion at 0.4 V, strongly PTAT, capped at
 *   I_fc (2.3 uA): it holds the slow end's temperature drift (I_v at 0.4 V, 1.8 V:
-*   1.2 / 14.2 / 35.7 uA at ss -40 C, tt 27 C, ff 85 C; dev op runs, schematic).
+*   1.2 / 14.2 / 35.7 uA at ss -40 C, tt 27 C, ff 85 C with the former W=26 floor
+*   device; dev op runs, schematic, not rerun at W=60). vtoi's whole current at
+*   0.4 V (vtoi_sweep iv_lo_ua, schematic): 9.3 / 29.8 / 54.1 uA at ss, tt, ff
+*   with W=60, 8.5 / 22.8 / 46.8 with W=26; and the VCTRL-to-VP bandwidth at 0.6
+*   and 0.8 V rose with the floor's current: 52.8 / 62.2 / 62.0 MHz against
+*   31.3 / 39.8 / 44.9 (vtoi_sweep vp_bw_mhz).
 * - Mn + Rs: the linear part, clamped at I_cl by a sink copied from IOFS (4.3 uA at
 *   tt 27 C, rising with the tails' unit current, about 11 % from -40 to 85 C), so
 *   the fast end is set by IREF and the tails' temperature slope, not by process:
@@ -97,12 +102,18 @@ xmn  a2 VCTRL ns VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 as=0.29 ad=0.29 ps=2.
 xrs  ns nk VSS sky130_fd_pr__res_high_po_0p35 L=42
 * clamp: the reference's size (W=4, 2 fingers of 2 um as Md), the IOFS current
 xmcl nk D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
-* Mf, the PTAT floor: lvt at L=0.35 (the shortest lvt, the lowest Vt), W=26 in 2
-* fingers of 13 um: in weak inversion at 0.4 V up to 85 C; its current rises about
-* twelvefold from -40 to 85 C at tt as Vt falls and the thermal voltage grows. W=26
-* (was 20) makes up most of the DIBL current lost with its drain at a2 (0.5 V) instead
-* of A (1.2 to 1.5 V): I_v(0.4 V) is 91 to 95 % of the former (dev op runs)
-xmf  a2 VCTRL nfl VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=26 nf=2 as=7.54 ad=3.77 ps=53.16 pd=26.58
+* Mf, the PTAT floor: lvt at L=0.35 (the shortest lvt, the lowest Vt), W=60 in 4
+* fingers of 15 um: in weak inversion at 0.4 V up to 85 C; its current rises about
+* twelvefold from -40 to 85 C at tt as Vt falls and the thermal voltage grows, so
+* the loads' conductance at the slow end rises when hot. That holds the slow
+* end's drift: on the extracted core, whose tail nodes carry the p-well junction
+* and wiring, the ring's swing at 0.4 V grows to 1 Vpp at ss 85 C and its
+* frequency falls 6 % from 27 C; the drift at 0.4 V (ss, tuning, with the 3.5 um
+* R0b of tailbias) read 8.75 % at W=26, 7.74 % at W=40 and 6.93 % at W=60, while
+* the drift at 0.8 and 1.2 V stayed 3.0 and 3.4 %. Its cap (below) holds the fast
+* corners. W=26 (was 20) had made up most of the DIBL current lost with its drain
+* at a2 (0.5 V) instead of A (1.2 to 1.5 V) (dev op runs)
+xmf  a2 VCTRL nfl VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=60 nf=4 as=13.05 ad=8.7 ps=91.74 pd=61.16
 * floor cap: half the reference (one 2 um finger), 2.3 uA of I_b, about 40 uA of I_v
 * above VCTRL 0.55 V; at the slow end it sits in triode under a few mV
 xmfc nfl D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58

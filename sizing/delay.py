@@ -63,9 +63,9 @@ def deck(corner, points):
         "Vp vp 0 {" + f"{vdd:g}" + " - vsgl}          ; fixture: VP = VDD - Vsg_load",
         f"Vap ap 0 {pin}",
         f"Van an 0 {nin}",
-        "XA vdd 0 ap an bp bn nb nc vp delay_cell",
-        "XB vdd 0 bp bn cp cn nb nc vp delay_cell",
-        "XC vdd 0 cp cn dp dn nb nc vp delay_cell",
+        "XA vdd 0 ap an bp bn nb nc vp ta delay_cell",
+        "XB vdd 0 bp bn cp cn nb nc vp tb delay_cell",
+        "XC vdd 0 cp cn dp dn nb nc vp tc delay_cell",
     ]
     for n in ("bp", "bn", "cp", "cn", "dp", "dn"):
         lines.append(f"C{n} {n} 0 {{cadd}}")

@@ -204,3 +204,231 @@ def test_crossing_slopes_refuses_a_short_record():
     t = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(m.MeasureError):
         m.crossing_slopes(t, np.sin(2 * np.pi * 2.45e9 * t), 0.0)
+
+
+# --- outputs against the ring's frequency --------------------------------
+
+F_RING = 2.45e9
+SETTLE = 2e-9
+
+
+def edges(t, rises, falls, tr=20e-12):
+    """A rail-to-rail side from its rising and falling mid-crossing times (s),
+    starting low; each edge a linear ramp of tr from 0 to VDD, centred on its
+    time. Rises and falls must alternate, a rise first."""
+    ev = sorted([(x, 1) for x in rises] + [(x, -1) for x in falls])
+    assert all(a[1] != b[1] for a, b in zip(ev, ev[1:])) and ev[0][1] == 1
+    v = np.zeros_like(t)
+    for x, sign in ev:
+        v += sign * VDD * np.clip((t - x) / tr + 0.5, 0.0, 1.0)
+    return v
+
+
+def healthy(f=F_RING, duty=0.47, t_end=12e-9, dt=1e-12, delay=37e-12):
+    """OUTP high for duty of each period, OUTN its complement (duty 1 - duty)."""
+    t = np.arange(0, t_end, dt)
+    n = int(t_end * f) + 2
+    rises = delay + np.arange(n) / f
+    falls = rises + duty / f
+    vp = edges(t, rises, falls)
+    vn = edges(t, falls, rises[1:])
+    return t, vp, vn
+
+
+def ring_of(t, f=F_RING):
+    """The ring's differential signal X3P - X3N at f, leading the outputs."""
+    return 0.3 * np.sin(2 * math.pi * f * t + 0.2)
+
+
+def assert_fails(o):
+    assert o["ok"] is False
+    assert o["low_pct"] == 100.0 and o["high_pct"] == 0.0
+    assert min(o["duty"]) == 0.0 and max(o["duty"]) == 100.0
+
+
+def test_healthy_outputs_pass_with_their_own_duty_and_levels():
+    t, vp, vn = healthy()
+    o = m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE)
+    assert o["ok"] is True and o["why"] == ""
+    assert abs(o["f_hz"] / F_RING - 1) < 1e-3          # a factor of 2 is 100 %
+    assert abs(o["duty"][0] - 47.0) < 0.3                # swapped edges give 53/47
+    assert abs(o["duty"][1] - 53.0) < 0.3
+    assert o["low_pct"] == pytest.approx(0.0, abs=0.1)
+    assert o["high_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_cycle_skipping_output_fails():
+    """The buffer toggles at f/2: levels 0/100 and duty 50 % would pass every
+    limit, but the outputs do not run at the ring's frequency."""
+    t, vp, vn = healthy(f=F_RING / 2, duty=0.5)
+    assert abs(m.duty_cycle(t, vp, VDD, SETTLE) - 50.0) < 0.3   # what used to pass
+    o = m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE)
+    assert_fails(o)
+    assert "OUTP runs at 1225" in o["why"]
+
+
+def test_glitching_output_that_reaches_both_rails_fails():
+    """OUTP drops to 0 V for 40 ps in the middle of every third high phase;
+    OUTN is clean. Its time share above VDD/2 reads about 50 %."""
+    f, duty = F_RING, 0.5
+    t = np.arange(0, 12e-9, 1e-12)
+    n = int(12e-9 * f) + 2
+    rises = 37e-12 + np.arange(n) / f
+    falls = rises + duty / f
+    g_fall = rises[::3] + 0.2 / f
+    g_rise = g_fall + 40e-12
+    vp = edges(t, np.sort(np.r_[rises, g_rise]), np.sort(np.r_[falls, g_fall]))
+    vn = edges(t, falls, rises[1:])
+    assert vp.min() == pytest.approx(0.0) and vp.max() == pytest.approx(VDD)
+    assert abs(m.time_share_high(t, vp, VDD, SETTLE) - 50.0) < 5.0   # what used to pass
+    o = m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE)
+    assert_fails(o)
+    assert "OUTP" in o["why"]
+
+
+def test_glitch_on_the_other_side_fails_too():
+    """OUTN rises to VDD for 30 ps once, in the middle of a low phase."""
+    f, duty = F_RING, 0.47
+    t = np.arange(0, 12e-9, 1e-12)
+    n = int(12e-9 * f) + 2
+    rises = 37e-12 + np.arange(n) / f
+    falls = rises + duty / f
+    vp = edges(t, rises, falls)
+    g_rise = rises[14] + 0.2 / f
+    vn = edges(t, np.sort(np.r_[falls, g_rise]), np.sort(np.r_[rises[1:], g_rise + 30e-12]))
+    assert_fails(m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE))
+
+
+def test_output_off_the_ring_frequency_by_more_than_half_a_percent_fails():
+    t, vp, vn = healthy(f=F_RING * 1.003)
+    assert m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE)["ok"] is True
+    t, vp, vn = healthy(f=F_RING * 1.008)
+    assert_fails(m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE))
+    t, vp, vn = healthy(f=F_RING * 0.992)
+    assert_fails(m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE))
+
+
+def test_one_skipped_cycle_fails_even_when_the_mean_is_close():
+    """A single missing cycle over about 24 is 4 % on the mean, and one cycle
+    of two ring periods."""
+    f = F_RING
+    t = np.arange(0, 12e-9, 1e-12)
+    n = int(12e-9 * f) + 2
+    rises = 37e-12 + np.arange(n) / f
+    falls = rises + 0.5 / f
+    keep = np.ones(n, bool)
+    keep[15] = False            # the rise at about 6.2 ns and the fall before it go
+    rp, fp = rises[keep], falls[np.r_[keep[1:], True]]
+    vp = edges(t, rp, fp)
+    vn = VDD - vp
+    assert_fails(m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE))
+
+
+def test_no_ring_or_a_dead_ring_fails_a_toggling_output():
+    t, vp, vn = healthy()
+    assert_fails(m.output_figures(t, vp, vn, VDD, None, SETTLE))
+    assert_fails(m.output_figures(t, vp, vn, VDD, np.zeros_like(t), SETTLE))
+
+
+def chirp(t, f0=F_RING, rise=0.2, t_end=12e-9):
+    """A ring whose frequency still moves: f0 rising by rise over t_end (as
+    while the bias settles), and the times of its rising zero crossings."""
+    ph = f0 * (t + rise * t ** 2 / (2 * t_end))           # cycles
+    ring = 0.3 * np.sin(2 * math.pi * ph)
+    k = np.arange(1, int(ph[-1]) + 1)
+    a, b = rise / (2 * t_end), 1.0
+    x = (-b + np.sqrt(b * b + 4 * a * k / f0)) / (2 * a)   # ph(x) = k
+    return ring, x
+
+
+def test_outputs_that_follow_a_settling_ring_pass_and_f2_of_it_fails():
+    t = np.arange(0, 12e-9, 1e-12)
+    ring, x = chirp(t, rise=0.5)
+    mid = (x[:-1] + x[1:]) / 2                              # about 50 % duty
+    # the buffer's delay, short and then 0.45 of a cycle: a fixed delay is a
+    # phase lag that grows by about 0.2 cycle as the ring speeds up by 40 %
+    # over the window, 0.6 % on the mean unless the delay is taken out
+    for d in (45e-12, 180e-12):
+        vp = edges(t, x[:-1] + d, mid + d)
+        vn = edges(t, mid + d, x[1:-1] + d)
+        o = m.output_figures(t, vp, vn, VDD, ring, SETTLE)
+        assert o["ok"] is True, o["why"]
+        assert abs(o["duty"][0] - 50.0) < 1.5 and abs(o["duty"][1] - 50.0) < 1.5
+    vp = edges(t, x[:-1] + 45e-12, mid + 45e-12)
+    vn = edges(t, mid + 45e-12, x[1:-1] + 45e-12)
+    d = 45e-12
+    # against a ring at a fixed frequency the same outputs are 10 % fast at the end
+    assert_fails(m.output_figures(t, vp, vn, VDD, ring_of(t), SETTLE))
+    # every other edge of the settling ring: f/2
+    vp2 = edges(t, x[:-2:2] + d, x[1:-1:2] + d)
+    vn2 = edges(t, x[1:-1:2] + d, x[2:-2:2] + d)
+    assert_fails(m.output_figures(t, vp2, vn2, VDD, ring, SETTLE))
+
+
+def test_window_fallback_only_for_a_side_that_never_crosses_mid():
+    t, vp, vn = healthy()
+    stuck = np.full_like(t, VDD)
+    o = m.output_figures(t, vp, stuck, VDD, ring_of(t), SETTLE)
+    assert o["ok"] is False and "OUTN never crosses" in o["why"]
+    assert o["duty"][1] == pytest.approx(100.0)           # the stuck side's time share
+    assert abs(o["duty"][0] - 47.0) < 0.3                 # the other side as measured
+    assert o["low_pct"] == pytest.approx(100.0)           # fails out_low by itself
+    # a side that toggles and then stops is not stuck: it fails outright
+    vn_stop = np.where(t < 6e-9, vn, 0.0)
+    assert_fails(m.output_figures(t, vp, vn_stop, VDD, ring_of(t), SETTLE))
+
+
+def test_side_at_ring_known_frequency_and_refusals():
+    t, vp, vn = healthy()
+    assert m.side_at_ring(t, vp, VDD, ring_of(t), SETTLE) == pytest.approx(F_RING, rel=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.side_at_ring(t, vp, VDD, ring_of(t, 2 * F_RING), SETTLE)
+    with pytest.raises(m.MeasureError):
+        m.side_at_ring(t, vp, VDD, ring_of(t, F_RING / 2), SETTLE)
+    assert m.diff_at_ring(t, vp - vn, ring_of(t), SETTLE) == pytest.approx(F_RING, rel=1e-3)
+    with pytest.raises(m.MeasureError):                     # outputs in phase
+        m.diff_at_ring(t, vp - vp, ring_of(t), SETTLE)
+
+
+# --- the noise fixture's loads, read from the netlists -------------------
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import noise  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CIRCUIT = os.path.join(os.path.dirname(__file__), "..", "circuit")
+
+
+def test_node_load_of_the_schematic_ring_core_is_its_node_mim():
+    cells = noise.read_subckts(os.path.join(CIRCUIT, "ring_core.spice"))
+    want = [noise.element(ln) for ln in cells["ring_core"][1] if ln.upper().startswith("XF1P ")]
+    assert len(want) == 1
+    lines = noise.node_load(cells)
+    assert len(lines) == 1                      # the fixed MIM alone, no wire estimate
+    name, nodes, model, params = noise.element(lines[0].replace("{n}", "ap"))
+    assert nodes == ["ap", "0"] and model == noise.MIM and params == want[0][3]
+
+
+def test_node_load_of_a_flat_extracted_core():
+    cells = noise.read_subckts(os.path.join(CASES, "ring_core_flat.spice"))
+    lines = [ln.replace("{n}", "bp") for ln in noise.node_load(cells)]
+    # the fixed MIM to VSS and both capacitors on X1P (the one to X1N to
+    # ground); the band-bank MIMs to their switch nodes and the other
+    # node's MIM and wire are not taken
+    assert lines == ["XF2bp bp 0 sky130_fd_pr__cap_mim_m3_1 l=3.9 w=3.9",
+                     "CW3bp bp 0 2.5e-15", "CW4bp bp 0 0.4e-15"]
+    with pytest.raises(noise.SpiceError):       # a core without a fixed MIM on X1P
+        noise.node_load({"ring_core": (cells["ring_core"][0],
+                                       [ln for ln in cells["ring_core"][1] if "l=3.9" not in ln])})
+
+
+def test_tail_load_copies_the_junction_on_t1_only():
+    cells = noise.read_subckts(os.path.join(CASES, "ring_core_flat.spice"))
+    lines = [ln.replace("{n}", "tb") for ln in
+             noise.tail_load(cells, os.path.join(CASES, "lugsail_ring_tail.spice"))]
+    assert lines == ["XJW1tb tb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32",
+                     "CT0tb tb 0 1.1e-15"]
+    with pytest.raises(noise.SpiceError):
+        noise.tail_load(cells, os.path.join(CASES, "lugsail_ring_tail_stray.spice"))
+    with pytest.raises(noise.SpiceError):
+        noise.tail_load(cells, os.path.join(CASES, "no_such_file.spice"))

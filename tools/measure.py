@@ -10,6 +10,13 @@ Definitions (the architecture's "Benches and figures"):
 - frequency: mean period from rising zero crossings of the differential
   signal, interpolated linearly, over at least 10 periods after settling;
 - duty cycle: share of each whole period that a side spends above VDD/2;
+- outputs at the ring's frequency: each output side, and their difference,
+  taken back by its delay behind the ring, makes as many cycles as the ring
+  over the same span within FREQ_TOL (0.5 %), and each of its cycles lasts one
+  ring cycle within CYCLE_TOL (the ring's own cycles, so a ring whose
+  frequency still settles is followed); a point whose outputs do not gets
+  failing output figures (FAILED_*), because a buffer that skips cycles or
+  glitches is broken even when its levels and duty cycle look right;
 - swing: peak to peak of a signal per cycle, the smallest cycle taken;
 - start-up time: from EN crossing VDD/2 to the moment after which the
   differential output's cycle amplitude stays at or above 90% of its final
@@ -29,6 +36,17 @@ class MeasureError(ValueError):
 MIN_PERIODS = 10
 # least peak-to-peak (V) of a signal taken as oscillating; edges need MIN_SWING/4 hysteresis
 MIN_SWING = 0.02
+# the outputs run at the ring's frequency within this share, mean over the window
+FREQ_TOL = 0.005
+# and every single output cycle lasts one ring cycle (at that time) within this
+# share (a skipped cycle is +100 %, a glitch splits one; the ring's own cycle
+# to cycle jitter in a transient is far below 1 %)
+CYCLE_TOL = 0.10
+# the output figures of a point that fails outright: they fail out_low (max),
+# out_high (min), duty_min (min) and duty_max (max) whatever the limits
+FAILED_LOW_PCT = 100.0
+FAILED_HIGH_PCT = 0.0
+FAILED_DUTY = (0.0, 100.0)
 
 
 def _check(t, *ys):
@@ -103,7 +121,7 @@ def cycle_extremes(t, y, ref, t_settle, min_periods=MIN_PERIODS):
     t, y, r = _check(t, y, ref)
     keep = t >= t_settle
     t, y, r = t[keep], y[keep], r[keep]
-    x = crossings(t, r, 0.0, rising=True)
+    x = crossings(t, r, 0.0, rising=True, hysteresis=MIN_SWING / 4)
     if x.size < min_periods + 1:
         raise MeasureError(f"only {max(x.size - 1, 0)} cycles after {t_settle:g} s")
     lows, highs = [], []
@@ -135,8 +153,8 @@ def duty_cycle(t, v_side, vdd, t_settle, min_periods=MIN_PERIODS):
 
     Periods run from one rising crossing of VDD/2 to the next."""
     t, v = window(t, v_side, t_settle)
-    up = crossings(t, v, vdd / 2, rising=True)
-    down = crossings(t, v, vdd / 2, rising=False)
+    up = crossings(t, v, vdd / 2, rising=True, hysteresis=MIN_SWING / 4)
+    down = crossings(t, v, vdd / 2, rising=False, hysteresis=MIN_SWING / 4)
     if up.size < min_periods + 1:
         raise MeasureError(f"only {max(up.size - 1, 0)} whole periods of the side")
     highs = []
@@ -174,6 +192,155 @@ def window_levels(t, v_side, vdd, t_from):
     """(lowest, highest) level (% of VDD) of a side after t_from, cycles or not."""
     t, v = window(t, v_side, t_from)
     return 100.0 * float(v.min()) / vdd, 100.0 * float(v.max()) / vdd
+
+
+def crosses_mid(t, v_side, vdd, t_from):
+    """True when a side is on both sides of VDD/2 after t_from (it crosses
+    VDD/2 at least once); False for a side that stays above or below."""
+    t, v = window(t, v_side, t_from)
+    return bool(np.any(v > vdd / 2) and np.any(v < vdd / 2))
+
+
+def ring_edges(t, ring, t_settle, rising=True, min_periods=MIN_PERIODS):
+    """Rising (or falling) zero crossings (s) of the ring's differential
+    signal after t_settle, at least min_periods whole periods of an
+    oscillating signal."""
+    t, v = window(t, ring, t_settle)
+    if float(v.max() - v.min()) < MIN_SWING:
+        raise MeasureError(f"the ring's peak to peak is {float(v.max() - v.min()):.3g} V after "
+                           f"{t_settle:g} s: not oscillating")
+    x = crossings(t, v, 0.0, rising=rising, hysteresis=MIN_SWING / 4)
+    if x.size < min_periods + 1:
+        raise MeasureError(f"only {max(x.size - 1, 0)} ring periods after {t_settle:g} s")
+    return x
+
+
+def _lag(x, xr):
+    """Median time from an edge of xr to the next edge of x (inf if none)."""
+    k = np.searchsorted(xr, x) - 1
+    lag = x[k >= 0] - xr[k[k >= 0]]
+    return float(np.median(lag)) if lag.size else math.inf
+
+
+def edges_at_ring(x, rings, what, tol=FREQ_TOL, cycle_tol=CYCLE_TOL, min_periods=MIN_PERIODS):
+    """Frequency (Hz) of a signal from its rising edges x (s), after checking
+    them against the ring's edges over the span that both cover.
+
+    rings holds the ring's rising and falling edges; the signal is compared
+    with those it follows more closely (its edges come from the ring's edges
+    of one direction, through a delay). Each edge, less that delay (the median
+    time from such a ring edge to the next edge of the signal), is placed on
+    the ring's phase (ring cycles, linear between the ring's edges). So a ring
+    whose frequency still moves is followed cycle by cycle, and a fixed delay,
+    a phase lag that grows as the ring speeds up, does not count. The signal
+    must make as many cycles as the ring over its span within tol (the mean
+    frequency within 0.5 %), and each of its cycles must last one ring cycle
+    within cycle_tol (a skipped cycle lasts 2, a glitch splits one). Raises
+    MeasureError."""
+    lags = [_lag(x, xr) for xr in rings]
+    pick = int(np.argmin(lags))
+    xr = rings[pick]
+    if math.isfinite(lags[pick]):
+        x = x - lags[pick]
+    x = x[(x >= xr[0]) & (x <= xr[-1])]
+    if x.size < min_periods + 1:
+        raise MeasureError(f"{what}: only {max(x.size - 1, 0)} periods while the ring runs, "
+                           f"need {min_periods}")
+    phase = np.interp(x, xr, np.arange(xr.size, dtype=float))
+    n_sig, n_ring = x.size - 1, float(phase[-1] - phase[0])
+    span = float(x[-1] - x[0])
+    f_sig, f_ring = n_sig / span, n_ring / span
+    if abs(n_sig / n_ring - 1.0) > tol:
+        raise MeasureError(f"{what} runs at {f_sig / 1e6:.2f} MHz, the ring at {f_ring / 1e6:.2f} MHz "
+                           f"({100 * (n_sig / n_ring - 1):+.2f} %, allowed {100 * tol:.1f} %)")
+    cyc = np.diff(phase)
+    worst = int(np.argmax(np.abs(cyc - 1.0)))
+    if abs(cyc[worst] - 1.0) > cycle_tol:
+        raise MeasureError(f"{what}: a cycle lasts {cyc[worst]:.2f} ring cycles "
+                           f"(at {x[worst] * 1e9:.3f} ns less its delay)")
+    return f_sig
+
+
+def _ring_both(t, ring, t_settle):
+    return [ring_edges(t, ring, t_settle, rising=True), ring_edges(t, ring, t_settle, rising=False)]
+
+
+def side_at_ring(t, v_side, vdd, ring, t_settle, what="side", tol=FREQ_TOL,
+                 cycle_tol=CYCLE_TOL):
+    """A single-ended side's frequency (Hz) from its rising VDD/2 crossings
+    after t_settle, checked against the ring's differential signal ring
+    (edges_at_ring). Raises MeasureError for a side that skips cycles,
+    glitches or runs at another frequency, and for a ring that does not run."""
+    rings = _ring_both(t, ring, t_settle)
+    tw, v = window(t, v_side, t_settle)
+    x = crossings(tw, v, vdd / 2, rising=True, hysteresis=MIN_SWING / 4)
+    return edges_at_ring(x, rings, what, tol, cycle_tol)
+
+
+def diff_at_ring(t, vdiff, ring, t_settle, what="OUTP - OUTN", tol=FREQ_TOL,
+                 cycle_tol=CYCLE_TOL):
+    """The same for a differential signal (rising zero crossings)."""
+    rings = _ring_both(t, ring, t_settle)
+    tw, v = window(t, vdiff, t_settle)
+    if float(v.max() - v.min()) < MIN_SWING:
+        raise MeasureError(f"{what}: not oscillating")
+    x = crossings(tw, v, 0.0, rising=True, hysteresis=MIN_SWING / 4)
+    return edges_at_ring(x, rings, what, tol, cycle_tol)
+
+
+def output_figures(t, vp, vn, vdd, ring, t_settle):
+    """The output figures of one point: both sides OUTP (vp), OUTN (vn) of a
+    rail-to-rail output, judged against the ring's differential signal ring
+    (the same time axis; None when there is none).
+
+    Returns {'f_hz': the differential output's frequency or None,
+    'low_pct': highest cycle minimum of either side, 'high_pct': lowest cycle
+    maximum (% of VDD), 'duty': [duty of OUTP, of OUTN] (%), 'ok': True when
+    both sides were measured cycle by cycle at the ring's frequency, 'why':
+    the reason when not}.
+
+    - A side that never crosses VDD/2 (stuck) is measured over the window:
+      its lowest and highest level, its duty as its time share above VDD/2
+      (0 or 100). Such a side fails the rows by itself: both its levels lie on
+      one side of 50 %, and its duty is 0 or 100.
+    - A side that crosses VDD/2 must run at the ring's frequency (side_at_ring),
+      and so must the difference of the two when both toggle (diff_at_ring);
+      its levels are per cycle of its own (rising VDD/2 crossings) and its
+      duty cycle per period. Any of these that cannot be measured, a ring that
+      does not run, or a side or difference off the ring's frequency gives
+      the point the failing figures FAILED_LOW_PCT, FAILED_HIGH_PCT and
+      FAILED_DUTY, never the window's.
+    """
+    t, vp, vn = _check(t, vp, vn)
+    if not vdd > 0:
+        raise MeasureError("VDD must be positive")
+    names = ("OUTP", "OUTN")
+    sides = (vp, vn)
+    toggling = [crosses_mid(t, v, vdd, t_settle) for v in sides]
+    lows, highs, duties, why = [], [], [], []
+    f_out = None
+    try:
+        if any(toggling) and ring is None:
+            raise MeasureError("no ring signal to compare the outputs with")
+        for name, v, tog in zip(names, sides, toggling):
+            if tog:
+                side_at_ring(t, v, vdd, ring, t_settle, what=name)
+                lo, hi = side_levels(t, v, v - vdd / 2, vdd, t_settle)
+                duty = duty_cycle(t, v, vdd, t_settle)
+            else:
+                lo, hi = window_levels(t, v, vdd, t_settle)
+                duty = time_share_high(t, v, vdd, t_settle)
+                why.append(f"{name} never crosses VDD/2 (window levels and time share)")
+            lows.append(lo)
+            highs.append(hi)
+            duties.append(duty)
+        if all(toggling):
+            f_out = diff_at_ring(t, vp - vn, ring, t_settle)
+    except MeasureError as exc:
+        return {"f_hz": f_out, "low_pct": FAILED_LOW_PCT, "high_pct": FAILED_HIGH_PCT,
+                "duty": list(FAILED_DUTY), "ok": False, "why": str(exc)}
+    return {"f_hz": f_out, "low_pct": max(lows), "high_pct": min(highs), "duty": duties,
+            "ok": not why, "why": "; ".join(why)}
 
 
 def mean_over_periods(t, y, ref, t_settle):

@@ -1,7 +1,8 @@
 """Prints the README's "Frequency plan, measured" table from the logs of a
 `signoff run` (tuning and carrier benches, build/signoff/lugsail_ring/spec)
 and of `make plan` (build/dev/plan_CORNER). Every figure is from the
-schematic. The README's table is pasted from this script's output.
+extracted ring_core (with the schematic bias blocks and buffer in tuning and
+carrier). The README's table is pasted from this script's output.
 
 Per corner: f at code 4 (27 C, 1.8 V, VCTRL 0.8 V), the span f(code 0)/f(code 7),
 the first step s = f(code 0)/f(code 1) - 1, the per-band span TR (worst over

@@ -2,8 +2,10 @@
 `signoff run signoff/lugsail_ring.toml` (build/signoff/lugsail_ring/report.json):
 one line per row of the configuration, with the worst figure and where it
 came from as the sign-off printed it. The README's table is pasted from this
-script's output; every figure in it is from the schematic (no layout is drawn
-yet), as the run's notes say.
+script's output. In that run every bench of the IP simulates the extracted
+ring_core (Magic, from build/gds/ring_core.gds) with the schematic tailbias,
+vtoi and outbuf; benches of one block alone (bias_enable, vtoi_sweep,
+stability) hold no ring_core and are schematic only.
 
     python3 tools/results_table.py [RUN_LABEL]
 """
@@ -21,7 +23,7 @@ def main():
     except (OSError, ValueError) as e:
         sys.exit(f"no readable report at {REPORT}: {e}")
     spec = report["checks"]["spec"]
-    print(f"| row | result | worst figure, limit, corner ({label}, schematic) |")
+    print(f"| row | result | worst figure, limit, corner ({label}) |")
     print("|---|---|---|")
     for item in spec["items"]:
         print(f"| `{item['name']}` | {item['status']} | {item['text']} |")

@@ -1,6 +1,6 @@
-"""Makes the datasheet's plot docs/tuning_tt.png from the curves bench's
+"""Makes the datasheet's plot doc/tuning_tt.png from the curves bench's
 table (build/dev/curves/spec/curves/tt/curves.csv, written by
-`make curves`). Generated files: docs/tuning_tt.png (made by this script)."""
+`make curves`). Generated files: doc/tuning_tt.png (made by this script)."""
 import csv
 import sys
 
@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 SRC = "build/dev/curves/spec/curves/tt/curves.csv"
 
 
-def main(src=SRC, out="docs/tuning_tt.png"):
+def main(src=SRC, out="doc/tuning_tt.png"):
     with open(src) as fh:
         lines = [l for l in fh if not l.startswith("#") and not l.startswith('"#')]
     rows = list(csv.DictReader(lines))
@@ -26,7 +26,7 @@ def main(src=SRC, out="docs/tuning_tt.png"):
     ax.axvspan(0.4, 1.2, color="0.95")
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("f (MHz)")
-    ax.set_title("lugsail-ring tuning, tt 1.8 V 27 C (schematic, curves bench)", fontsize=9)
+    ax.set_title("lugsail-ring tuning, tt 1.8 V 27 C (extracted core, curves bench)", fontsize=9)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()

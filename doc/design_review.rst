@@ -1,0 +1,105 @@
+Design review table
+===================
+
+The project's record of each finding of the design review ("lugsail-ring:
+design review of the plan", DR-1 to DR-8, and its second part, "Review of the
+schematic landing", SR-1 to SR-6) and of the two cases found after the
+schematic landing (C-1, C-2): the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it, with what that run
+showed. Runs are ``signoff run signoff/NAME.toml`` (every corner) or
+``signoff sim signoff/NAME.toml BENCH --corner C`` (one bench, one corner).
+Each figure says whether it comes from the schematic or the extracted core.
+
+Severity: *high* fails a locked row; *medium* leaves a row met by a thin
+margin, or a check that could pass a broken circuit; *low* a record or a
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 8 26 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by, and result
+   * - DR-1
+     - bias collapses at enable
+     - high
+     - the IREF pin feeds a reference whose gate node NB never moves with EN; EN acts only through NC (pulled to VSS) and IOFS; NC has its own 40 uA branch with an enable boost
+     - ``startup`` at every corner with the 1 pF IREF fixture; ``bias_enable`` (tailbias and vtoi, EN step). Sign-off run (extracted core in ``startup``): NC settles in 2.16 ns and IOFS in 2.68 ns worst (ss, limits 3 ns), start-up 2.94 ns worst (ss, -40 C); VP settles in 22.2 ns worst (ff) against its 4 ns budget: unmet, pending ``bias_vp_settle``
+   * - DR-2
+     - swing floor and stage gain too low
+     - high
+     - I*R about 1.1 V at the slow end of tt (28 tail units, 2.0 kOhm loads); pair nfet_01v8_lvt W = 16, gm/ID 11.4 at ff 85 C (sizing gmid table), written beside the pair
+     - ``tuning.ring_swing_vpp`` at every corner. Sign-off run, extracted core: 0.528 Vpp worst (ss) against 0.5; met
+   * - DR-3
+     - band steps unequal (the plan's inequality)
+     - medium
+     - s = Cu/C0 taken at code 0 to 1; the plan's inequality evaluated with measured TR, d and s (README, frequency plan); the tuning rows it guards are judged directly
+     - ``plan`` and ``tuning``, README "Frequency plan, measured". Extracted core: the span meets 1.05 f_ff/f_ss at every corner (1.686 to 1.954 against 1.608); the inequality itself is met at no corner (tt 1.101 against 1.155, ss 1.078 against 1.173, ff 1.100 against 1.138); the tuning rows it guards are met (f_lo_mhz 2337.5 MHz worst at tt, f_hi_mhz 2537.3 MHz worst at ss)
+   * - DR-4
+     - trim off centre
+     - medium
+     - the trim takes the code with the largest min(2380/f(0.4 V), f(1.2 V)/2500) at 27 C, 1.8 V, by a bounded search of at most 4 codes (tools/trim.py)
+     - ``tuning`` and ``carrier`` print each probe and the chosen band; tests/test_trim.py compares the search with brute force. Sign-off run: bands tt 2, ss 1, ff 5, a code to spare at both ends; the tests pass
+   * - DR-5
+     - output buffer current short
+     - medium
+     - outbuf budgeted at 1.6 mA, no biased dummies on stages 1 and 2
+     - ``startup.idd_ma`` at tt, codes 0 and 7, 1.2 V. Sign-off run, extracted core: 3.884 mA at tt, code 0 (limit 4.0 mA); met, with 0.12 mA left
+   * - DR-6
+     - planted buffer fault would not be caught
+     - medium
+     - the planted fault returns one converter self-bias resistor to VSS (tests/faults/outbuf_selfbias_to_vss.patch), aimed at the startup row
+     - its ``[[fault]]`` on the startup row in ``signoff run signoff/lugsail_ring.toml`` (patch remade against the low-Vt converter). Caught: the startup row reads 40 ns at all 9 corner-temperatures
+   * - DR-7
+     - start-up has no settled final amplitude
+     - medium
+     - 40 ns start-up run, EN at 1 ns, final amplitude the mean over the last 10 ns; a run that never holds 90 % prints 40
+     - tests/test_measure.py (truncated and still-growing waveforms) and ``startup`` at every corner. The tests pass; start-up 2.94 ns worst (limit 20 ns)
+   * - DR-8
+     - CI time
+     - low
+     - only tuning and carrier trim; startup and duty run untrimmed at codes 0 and 7; every search bounded by count
+     - README timing table and the CI log. Sign-off run: spec 849 s and the fault 123 s (973 s) with the extracted core in every bench of the IP, after the largest time step went from 2 to 5 ps (same figures to 0.01 MHz in a check transient); the whole ``.ci/run`` time is in the README
+   * - C-1
+     - tuning checked only at the easy supply end
+     - high
+     - tuning holds the 1.8 V, 27 C trim and runs both control ends at 1.62 and 1.98 V at every corner and temperature; f_lo_mhz and f_hi_mhz are the worst over all of them
+     - ``tuning`` at tt, ss, ff. Sign-off run, extracted core: f_lo_mhz 2337.5 MHz worst (tt, limit 2380), f_hi_mhz 2537.3 MHz worst (ss, limit 2500), over both supplies at every corner and temperature; met
+   * - C-2
+     - start-up passes when the VCO never starts
+     - high
+     - startup_time requires sustained rail-to-rail oscillation of both sides in the last 10 ns, else the run's length (40)
+     - tests/test_measure.py (static output, one side stuck, still growing); the planted outbuf fault, whose side-P output never toggles, prints 40 and fails the row at every corner-temperature (sign-off run); met
+   * - SR-1
+     - extraction pushes the slow corner off the top of its band
+     - high
+     - the fixed node MIM shrank from 4.2 to 2.5 um a side (12.5 fF) to make room for the drawn wiring (17 to 18 fF a node); the bank units grew to 2.5 x 2.5, 2.5 x 5.0 and 5.0 x 5.0 um against it
+     - ``tuning`` and ``plan`` at every corner on the extracted core. Trims tt code 2, ss code 1, ff code 5 (a code to spare at both ends); f_hi_mhz 2537.3 MHz worst (ss) against 2500; span 1.817, 1.954, 1.686 against 1.608 (sign-off run and ``make plan``); fixed
+   * - SR-2
+     - the pair's isolated p-well loads the tail node
+     - high
+     - each tail is a port of ring_core (T1 to T3) and lugsail_ring puts the drawn well's junction on it (28.9 um2, 21.7 um a cell, circuit/pwell_junction.spice: a capacitor with the kit pw2dn formula, because the kit diode stops the transient); the body stays on the tail
+     - ``carrier`` at every corner and temperature on the extracted core with the junction: pushing 113.5 MHz/V worst (ss, 85 C) against 120, 83 at ss -40 C; the body stays on the tail (on VSS the review's trial run read 130.1 at ss -40 C); ``signoff run signoff/ring_core.toml`` LVS matches with T1 to T3 as ports; met, margin 6.5 MHz/V
+   * - SR-3
+     - phase noise is set by the bias lines
+     - medium
+     - not yet: the quiet tuning path (NB filter, vtoi noise at its source) comes with the model landing; the noise bench prints each part
+     - ``noise`` at every corner prints each part; the estimate is -65.2 dBc/Hz worst (ff, sign-off run) against the -90 stretch row; open, for the next landing
+   * - SR-4
+     - the output figures can pass a broken buffer
+     - high
+     - a point whose outputs do not run at the ring's frequency within 0.5 % prints failing figures; the time-share fallback applies only to a side that never crosses VDD/2 (tools/measure.py)
+     - tests/test_measure.py: a cycle-skipping (f/2) output, a glitching one, one skipped cycle, a side that never crosses VDD/2 (46 tests pass); ``tuning`` at every corner prints failing figures for such a point. Sign-off run: every tuning point's outputs at the ring's frequency; fixed
+   * - SR-5
+     - the slow-corner duty cycle has no room for mismatch or passives
+     - medium
+     - the converter's self-biased and second stages in low-Vt devices of one ratio, so the trip point sits near VDD/2 at ss (doc/failures.md, slow-corner duty cycle)
+     - ``tuning`` at ss: duty 49.63 to 51.80 % (sign-off run, extracted core; the landing read 45.90 %); 30 mismatch samples at ss, codes 0 and 7, 0.8 V, once outside CI: 47.24 to 52.88 % (sigma 0.87 and 0.60 points); the crossings (doc/crossings.md): duty 48.24 to 52.18 % at ss with low passives; fixed
+   * - SR-6
+     - small repairs
+     - low
+     - the noise fixture reads the node load and the tail load from the netlists (ring_core, lugsail_ring); no file names where a requirement came from or who ran what; docs/ became doc/ with this table; requirements.txt lists gdstk and matplotlib
+     - tests/test_measure.py reads both loads from the netlists (schematic and a flat extracted core); ``grep`` of the tree for the words; fixed

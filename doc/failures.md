@@ -109,8 +109,8 @@ BENCH --corner C`.
     (spread 10.6 -> 10.1%, TR down to 12..18%): the degeneration cancels the
     weak-inversion rise. Fix: an undegenerated lvt floor device in weak
     inversion at 0.4 V, capped by the IOFS sink (40 uA): spread 6.6 to 7.9%
-    at every corner and supply, TR 26 to 36% at tt and ff (helper's core
-    bench, schematic).
+    at every corner and supply, TR 26 to 36% at tt and ff (a core
+    bench dev run, schematic).
 21. **False state of an L=20 keeper at ss.** After a transient operating point
     the nfet_01v8 L=20 W=0.42 keeper carried 192 uA with its gate at 0 V and
     pulled VP to 0.11 V (3669 MHz at ss 1.8 V -40 C, 0.8 V; "Transient op"
@@ -124,7 +124,7 @@ BENCH --corner C`.
     to 0.22 Vpp (`signoff run`, tuning ff). Fix: I_v = 16 x a small folded
     current I_b whose linear part is clamped by a copy of IOFS (IREF-based):
     117 to 126 uA at 1.2 V over corners and temperatures (dev op runs); ff
-    swing 0.41 Vpp, still under the row (tuning ff, helper's run).
+    swing 0.41 Vpp, still under the row (tuning ff, dev run).
 24. **Dev operating points without hsa.** Mirror and clamp currents read 15
     to 25% off from what the sign-off sees (I_v at 1.2 V: 131 against 107 uA).
     Fix: a .spiceinit in every run folder.
@@ -279,3 +279,146 @@ BENCH --corner C`.
     stopped 2.2 MHz from 2450 MHz after 6 steps at ff -40 C (`signoff run`).
     Fix: the Illinois variant, 8 steps, 2 MHz.
 
+
+## Drawn core
+
+62. **The kit's p-well junction stops the transient.** With the kit's
+    `sky130_fd_pr__model__parasitic__diode_pw2dn` on each tail, the whole-IP
+    transient at ss stopped with "timestep too small" at 0.18 to 0.56 ns
+    (carrier ss dev run at 1.8 V; batch decks at code 4 and 0.4 V). Cause: the
+    model's series resistance is 900e-12 ohm over the area in um2, about 15
+    pOhm for a 30 to 60 um2 well, so the junction's inner node has a
+    conductance near 1e11 S and its current cannot meet the current tolerance.
+    abstol 1e-9 still failed, 1e-10 passed, 1e-9 with vntol 1e-5 passed: no
+    setting to trust. Fix: a capacitor of the junction's value at its
+    operating bias stands in (circuit/pwell_junction.spice), with the kit
+    model's own formula and the corner's parameters; the reverse bias is 1.03 V
+    at both 1.62 and 1.98 V (ss, -40 C), so a fixed value holds over supply.
+    Its temperature terms (about -11 % at -40 C, +9 % at 85 C) are left out.
+63. **Pushing with the junction.** With that junction (drawn well 60 um2, 32
+    um, the first guess) on each tail, carrier at ss -40 C read 82.7 MHz/V
+    against 66.6 without it (carrier ss dev run, schematic, 4.2 um node MIM).
+    Still inside the 120 MHz/V row, so the pair keeps its body on its tail: on
+    VSS the review's trial run read 130.1 MHz/V. The drawn well is 28.9 um2 and
+    21.7 um a cell, half the first guess.
+64. **The first drawn core was 20 % too slow.** Extraction put 31.2 to 32.4
+    fF of wiring on each ring node, against the 3 to 6 fF estimated, and with
+    a 3.0 x 3.0 um node MIM ss at code 0 ran at 2251 MHz at 0.8 V, 27 C (plan
+    ss, extracted): the trim could not reach 2.45 GHz with a code to spare.
+    Causes: a shielded met4 track for every node over the whole row (11 fF),
+    long input stubs and output spines, full met4 straps over the MIM top
+    plates, complementary wires 1.4 um apart. Fix: unshielded tracks 2 um
+    apart in phase order (each side three tracks from its other side) over
+    the pair band, cell 1 placed mirrored so the feedback lands on its near
+    side, via pads at the plate edges with short jumpers: 17.0 to 17.7 fF a
+    node (extraction of the second cut).
+65. **A 1.0 um node MIM left its plate floating.** Bottom-aligning the upper
+    plates put the bottom plate's via above a plate that short; the extracted
+    ring node had only the MIM on it and ngspice stopped on a singular matrix.
+    LVS would have failed too. Fix: the via stays on the plate's margin with a
+    jog to the switch wire; the script was checked clean with node MIMs of
+    1.0 to 4.2 um and bank units of 1.5 to 3.0 um.
+66. **Layout DRC and LVS, first cut.** A bank unit's VSS bar stopped short of
+    the guard ring (LVS: VSS lacked six switch terminals); switch and pull-up
+    n+ implants 0.2 um apart (nsdm.1); two rings sharing a side with cut rows
+    out of phase (licon.2, mcon.2); fixed MIM plates 1.0 um apart across the
+    axis (capm.2b, capm.11); a met4 riser 0.02 um from a top plate (met4.2);
+    0.33 um met3 landings on 0.3 um spines (via3.5, 168 errors); the bit-2
+    lines touching the inverter block's B1 piece (LVS short). Each fixed as
+    the rule asks: one implant over both devices, one ring's cuts on the
+    shared side, 1.4 um between plates, risers on a strip's line or 0.3 um
+    clear, 0.38 um met3 landings, the block's line pieces moved.
+67. **Side imbalance in the core's wiring.** The VP line under the pair
+    coupled 0.34 fF to OUTP and 0.07 fF to OUTN; with the B pads first, the
+    upper gate row took 0.33 fF more than the lower. Fix: one VP riser a side,
+    the A pads first (0.12 fF left).
+
+## Slow-corner duty cycle
+
+68. **The converter's trip point sat 76 mV under VDD/2 at ss.** With regular
+    devices in the self-biased stage, at ss, 1.62 V, -40 C (where Vtn + |Vtp|
+    is near VDD) the stage rested at 3.3 uA, its output was a 0.9 Vpp sine at
+    2.7 GHz, every stage after it sliced a slow edge, and the output duty was
+    45.9 % at ss against 52.5 % at tt (`tuning` ss and tt, schematic). Fix: the
+    self-biased stage and the second stage in low-Vt devices (nfet_01v8_lvt L
+    = 0.15, pfet_01v8_lvt L = 0.35) of one ratio, Wp/Wn = 3.25: trip points
+    0.913, 0.833 and 0.991 V at tt, ss and ff (op runs of the stability deck),
+    the second stage rail to rail at every corner.
+69. **A regular second stage after the low-Vt stage** missed its trip point by
+    40 to 55 mV (the same cause as note 37, one stage later). Fix: the second
+    stage in the same low-Vt devices and ratio, at half the size.
+70. **A heavier second stage** (1.6 / 4.8 after the low-Vt 2.4 / 7.2 first
+    cut) let the chain's average drift: 35 % duty at ss, 1.62 V, -40 C, 2.72
+    GHz (whole-IP tran run). Fix: half the self-biased stage's size, as the
+    regular chain had (note 49); the self-biased stage 1.6 / 5.2.
+
+## Output figures
+
+71. **The output figures could pass a broken buffer.** The output frequency
+    was never compared with the ring's, and a side that raised a measurement
+    error fell back to the window's levels and time share, which read about
+    50 % for a side that glitches but reaches both rails. Fix
+    (tools/measure.py): a point whose outputs do not run at the ring's
+    frequency within 0.5 % prints failing figures; the time-share fallback
+    applies only to a side that never crosses VDD/2. tests/test_measure.py
+    holds a cycle-skipping (f/2) output and a glitching one.
+
+## Temperature drift on the extracted core
+
+72. **The ss drift missed its row on the extracted core.** `tuning` at ss
+    read drift_pct 9.91 % (row: 8 %) with the drawn core, the p-well junction
+    on each tail and the former 2.5 um R0b and W = 26 floor device (tuning ss,
+    extracted), against 6.58 % on the schematic. The worst is the slow end:
+    at 0.4 V, 1.62 V the ring ran 2173.3 / 2090.8 / 1965.8 MHz at -40 / 27 /
+    85 C, while 0.8 and 1.2 V moved about 3 %. Cause: at 0.4 V the loads are
+    nearly the poly alone, the swing grows to 1.0 Vpp at 85 C, and the tail
+    node's capacitance (14 fF of well junction, 16 fF of wiring, the cascode's
+    drain) moves with it; in batch decks at ss, code 1, 0.4 V the drift read
+    9.4 % in full, 8.3 % without the junction and 5.7 % with no capacitance
+    on the tail at all. Three recorded attempts, each a `tuning` run at ss on
+    the extracted core:
+    1. More temperature slope in the tails (tailbias R0b 2.5 -> 3.5 um, the
+       reference bottom 2.2 -> 1.88 um to keep 20 uA at 27 C; unit current
+       +20.6 % over -40..85 C at ss): 8.75 %. Swing at ss -40 C, 1.2 V 0.529
+       Vpp.
+    2. Still more (R0b 4.5 um, W 1.62): 8.25 %, but the swing at ss -40 C,
+       1.2 V fell to 0.512 Vpp (row: 0.5). With more current as well (W 1.50)
+       the drift rose to 18 %: at the slow end more tail current makes the
+       hot ring slower (1.3 Vpp of swing at 85 C), so the tail slope cannot
+       close it alone.
+    3. A stronger PTAT floor in vtoi (Mf, weak inversion at 0.4 V, W 26 -> 40
+       and 60 um), which raises the loads' conductance at the slow end when
+       hot: W = 40 alone 8.97 %, W = 40 with attempt 1 7.74 %, W = 60 with
+       attempt 1 6.93 % (f at 0.4 V 2146.2 / 2108.8 / 2000.0 MHz). Kept:
+       attempt 1 with W = 60. tt read 3.36 % and ff 2.28 % (tuning tt, ff,
+       extracted), and pushing at ss -40 C 83.2 MHz/V (carrier ss). The
+       floor's larger current at the slow end also lifted vtoi's bandwidth
+       from VCTRL to VP above its 50 MHz budget (vtoi_sweep: 62.2, 52.8 and
+       62.0 MHz at tt, ss, ff, schematic). The cost is pushing at ss, 85 C:
+       113.5 MHz/V against 120 (sign-off run, extracted core), the tightest
+       row now, where the hotter tails' larger swing leaves less headroom
+       at 1.62 V.
+
+## Crossings
+
+73. **The buffer stops at 4 GHz with ss devices and low passives.** At the
+    ss_rc_low crossing (ss, 1.62 V, -40 C, res and cap low) the untrimmed
+    band code 0 at 1.2 V runs the ring at 4.0 GHz, and the outputs reach
+    only 68.6 % of VDD there (85.1 % at code 1, 3.74 GHz): `startup` prints
+    40 ns at code 0 (crossings, startup ss_rc_low, extracted core). Cause:
+    the regular third and pin stages at ss, -40 C, 1.62 V cannot slew a full
+    swing in 125 ps (the same limit as note 47, higher now with the low-Vt
+    front stages). Not mended: that part's trim picks code 5, where it runs
+    near 2.45 GHz and starts in 2.87 ns at 1.2 V (dev run of the startup
+    transient at code 5); a buffer for 4 GHz at ss cold would take more of
+    the 0.12 mA left under the supply-current row at tt. Listed in
+    signoff/pending with its figure.
+74. **IOFS leaves its window late at ss_rc_low.** bias_enable read
+    iofs_settle_ns 18.65 (budget 3): IOFS holds within 1 % from 4 ns, then
+    a +3.5 % bump near 19.4 ns, when VP's slow settling ends, carries it out
+    once (IOFS is also the gate of vtoi's PMOS cascodes). Same cause as
+    bias_vp_settle (notes 17, 22, 28); listed in signoff/pending.
+75. **Duty samples at ss read 0 and 100 %.** The first 30-sample duty run at
+    ss failed every sample at code 7: 16 ns with 8 ns of settling held only
+    9 whole periods of the ring (under 1.25 GHz there), against the 10 the
+    output figures need. Fix: the duty bench runs 20 ns (benches/duty.py).
