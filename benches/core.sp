@@ -18,7 +18,8 @@
 * X3P/X3N of each copy.
 * swing_vpp: the smaller of the two copies' differential swing at X3 (peak to
 * peak, the smaller of 8-12 ns and 12-16 ns, so a ring still growing or dying
-* reads low); f0_mhz, f7_mhz: ten periods of the differential X3 from 8 ns.
+* reads low), 0 for a copy without 11 rising zero crossings after 8 ns;
+* f0_mhz, f7_mhz: ten periods of the differential X3 from 8 ns.
 .include ../circuit/pwell_junction.spice
 vdd vdd 0 dc {vdd}
 iref 0 nb dc 20u
@@ -49,6 +50,12 @@ save v(a3p) v(a3n) v(b3p) v(b3n)
 tran 2p 16n 0 2p
 let da = v(a3p) - v(a3n)
 let db = v(b3p) - v(b3n)
+* a failed meas keeps the old value: start the crossing times at 0, so a ring
+* that does not make 11 rising zero crossings after 8 ns reads 0 swing
+let ta0 = 0
+let ta1 = 0
+let tb0 = 0
+let tb1 = 0
 meas tran a1x max da from=8n to=12n
 meas tran a1n min da from=8n to=12n
 meas tran a2x max da from=12n to=16n
@@ -61,8 +68,10 @@ meas tran ta0 when da=0 rise=1 td=8n
 meas tran ta1 when da=0 rise=11 td=8n
 meas tran tb0 when db=0 rise=1 td=8n
 meas tran tb1 when db=0 rise=11 td=8n
-let swa = min(a1x - a1n, a2x - a2n)
-let swb = min(b1x - b1n, b2x - b2n)
+let osca = (ta0 gt 8e-9) * (ta1 gt ta0)
+let oscb = (tb0 gt 8e-9) * (tb1 gt tb0)
+let swa = osca * min(a1x - a1n, a2x - a2n)
+let swb = oscb * min(b1x - b1n, b2x - b2n)
 let swing_vpp = min(swa, swb)
 let f0_mhz = 10/(ta1 - ta0)*1e-6
 let f7_mhz = 10/(tb1 - tb0)*1e-6

@@ -114,27 +114,29 @@ class Draw:
             raise ValueError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
+    def cuts(self, layer, size, space, c, a0, a1, vertical):
+        """A line of square cuts centred on c (x for a column, y for a row) inside
+        [a0, a1] along the other axis; returns the cuts' extent along it."""
+        pitch = size + space
+        n = int((a1 - a0 - size) / pitch + 1e-6) + 1
+        if n < 1:
+            raise ValueError(f"no room for a cut on {layer} at {c} {a0} {a1}")
+        start = g(a0 + (a1 - a0 - (n - 1) * pitch - size) / 2)
+        for i in range(n):
+            lo, hi = start + i * pitch, start + i * pitch + size
+            if vertical:
+                self.box(layer, c - size / 2, lo, c + size / 2, hi)
+            else:
+                self.box(layer, lo, c - size / 2, hi, c + size / 2)
+        return start, start + (n - 1) * pitch + size
+
     def col(self, layer, size, space, xc, y0, y1):
         """A column of square cuts centred on xc inside [y0, y1]; returns the cuts' extent."""
-        pitch = size + space
-        n = int((y1 - y0 - size) / pitch + 1e-6) + 1
-        if n < 1:
-            raise ValueError(f"no room for a cut on {layer} at {xc} {y0} {y1}")
-        start = g(y0 + (y1 - y0 - (n - 1) * pitch - size) / 2)
-        for i in range(n):
-            self.box(layer, xc - size / 2, start + i * pitch, xc + size / 2, start + i * pitch + size)
-        return start, start + (n - 1) * pitch + size
+        return self.cuts(layer, size, space, xc, y0, y1, vertical=True)
 
     def row(self, layer, size, space, yc, x0, x1):
         """A row of square cuts centred on yc inside [x0, x1]."""
-        pitch = size + space
-        n = int((x1 - x0 - size) / pitch + 1e-6) + 1
-        if n < 1:
-            raise ValueError(f"no room for a cut on {layer} at {yc} {x0} {x1}")
-        start = g(x0 + (x1 - x0 - (n - 1) * pitch - size) / 2)
-        for i in range(n):
-            self.box(layer, start + i * pitch, yc - size / 2, start + i * pitch + size, yc + size / 2)
-        return start, start + (n - 1) * pitch + size
+        return self.cuts(layer, size, space, yc, x0, x1, vertical=False)
 
     # vias with their smallest legal landings; wires drawn by the caller add to them
     def via1(self, x, y, vertical=True):

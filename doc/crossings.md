@@ -49,10 +49,11 @@ The startup run at ff_rc_high printed one value, 1.399 ns (both codes).
 - **iofs_settle_ns at ss_rc_low** (18.65 ns against 3): IOFS is within 1 %
   of its final value from 4 ns on, then a bump of +3.5 % near 19.4 ns
   (5.42 against 5.24 uA; the transient's IOFS current, written out from the
-  bench's own deck) carries it out of the 2 % window once. The bump comes
-  when VP's slow settling ends: IOFS is also the gate of vtoi's PMOS
-  cascodes, and the folded chain's last step kicks it. Same cause as
-  vp_settle; listed in `signoff/pending` (`crossings:spec:bias_iofs_settle`).
+  bench's own deck) carries it out of the 2 % window once. The bump falls
+  where VP's slow settling ends (19.5 ns in the same run), and IOFS is also
+  the gate of vtoi's PMOS cascodes, so the folded chain's last step is the
+  likely source; that path was not traced further. Listed in
+  `signoff/pending` (`crossings:spec:bias_iofs_settle`).
 - **startup at ss_rc_low, code 0** (40 ns, the run's length; code 7 2.97 ns):
   with ss devices and low resistors and capacitors the untrimmed code 0 at
   1.2 V runs the ring at 4.0 GHz (3.66 GHz at 0.8 V), and at ss, -40 C,

@@ -405,10 +405,10 @@ BENCH --corner C`.
     ss_rc_low crossing (ss, 1.62 V, -40 C, res and cap low) the untrimmed
     band code 0 at 1.2 V runs the ring at 4.0 GHz, and the outputs reach
     only 68.6 % of VDD there (85.1 % at code 1, 3.74 GHz): `startup` prints
-    40 ns at code 0 (crossings, startup ss_rc_low, extracted core). Cause:
-    the regular third and pin stages at ss, -40 C, 1.62 V cannot slew a full
-    swing in 125 ps (the same limit as note 47, higher now with the low-Vt
-    front stages). Not mended: that part's trim picks code 5, where it runs
+    40 ns at code 0 (crossings, startup ss_rc_low, extracted core). Likely
+    cause, not traced stage by stage: the regular third and pin stages at
+    ss, -40 C, 1.62 V cannot slew a full swing in 125 ps (the limit of note
+    47, higher now with the low-Vt front stages). Not mended: that part's trim picks code 5, where it runs
     near 2.45 GHz and starts in 2.87 ns at 1.2 V (dev run of the startup
     transient at code 5); a buffer for 4 GHz at ss cold would take more of
     the 0.12 mA left under the supply-current row at tt. Listed in
@@ -416,9 +416,30 @@ BENCH --corner C`.
 74. **IOFS leaves its window late at ss_rc_low.** bias_enable read
     iofs_settle_ns 18.65 (budget 3): IOFS holds within 1 % from 4 ns, then
     a +3.5 % bump near 19.4 ns, when VP's slow settling ends, carries it out
-    once (IOFS is also the gate of vtoi's PMOS cascodes). Same cause as
-    bias_vp_settle (notes 17, 22, 28); listed in signoff/pending.
+    once. The bump falls where VP's slow settling ends, and IOFS is also the
+    gate of vtoi's PMOS cascodes, so the likely cause is that of
+    bias_vp_settle (notes 17, 22, 28); the path was not traced further.
+    Listed in signoff/pending.
 75. **Duty samples at ss read 0 and 100 %.** The first 30-sample duty run at
     ss failed every sample at code 7: 16 ns with 8 ns of settling held only
     9 whole periods of the ring (under 1.25 GHz there), against the 10 the
     output figures need. Fix: the duty bench runs 20 ns (benches/duty.py).
+
+## Checks and CI
+
+76. **The planted buffer fault stopped applying.** After the converter's
+    stages went to low-Vt devices, `signoff run` reported the fault as an
+    error ("1 out of 1 hunk FAILED"): its patch still carried the old
+    comment lines around xrfp. Fix: the patch remade against the new
+    outbuf.spice; caught again at all 9 corner-temperatures (sign-off run).
+77. **CI over its 30 minutes with the extracted core.** The first sign-off
+    run with the extracted core in every IP bench took 1625 s for spec
+    alone (26 s a transient against 10 on the schematic; the extracted core
+    has every finger as its own device). Fix: the benches' largest time step
+    from 2 to 5 ps (benches/vco.py; the same figures to 0.01 MHz on a check
+    transient); spec 849 s, and the whole CI 963 s on a clean clone.
+78. **The core's swing could read a latched ring.** `benches/core.sp` took
+    max - min of the differential X3 over two windows, which reads any
+    large move of the differential in a window as swing, oscillating or not. Fix: a copy
+    without 11 rising zero crossings after 8 ns reads 0 (and its frequency
+    measure fails the run); a ring with its tails off read 1.1 mV (dev run).
