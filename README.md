@@ -276,10 +276,11 @@ The `spec` check took 849 s and the fault 123 s: 973 s for `signoff run
 signoff/lugsail_ring.toml`. `signoff run signoff/ring_core.toml` took about
 45 s (DRC 6 s, LVS and extraction 1 s each, its bench 34 s, its fault 2 s).
 The whole `.ci/run` on a clean clone of this tree with an empty HOME took
-963 s on 2026-12-25 (pip install, the layout, 46 tests in 0.3 s, `signoff
-run signoff/lugsail_ring.toml` with spec 810 s and the fault 114 s, then
+1004 s on 2026-12-25 (pip install, the layout, 46 tests in 0.3 s, `signoff
+run signoff/lugsail_ring.toml` with spec 856 s and the fault 113 s, then
 `signoff run signoff/ring_core.toml`), inside the 30 minutes CI aims at; its
-results table is the same as the sign-off run's above, figure for figure.
+results table is the same as the sign-off run's above, figure for figure
+(an earlier clean-clone run of the same circuits took 963 s).
 
 ## What is not here yet
 

@@ -437,7 +437,8 @@ BENCH --corner C`.
     alone (26 s a transient against 10 on the schematic; the extracted core
     has every finger as its own device). Fix: the benches' largest time step
     from 2 to 5 ps (benches/vco.py; the same figures to 0.01 MHz on a check
-    transient); spec 849 s, and the whole CI 963 s on a clean clone.
+    transient); spec 849 s in the sign-off run, and the whole CI 963 to 1004 s
+    on a clean clone.
 78. **The core's swing could read a latched ring.** `benches/core.sp` took
     max - min of the differential X3 over two windows, which reads any
     large move of the differential in a window as swing, oscillating or not. Fix: a copy
