@@ -37,7 +37,7 @@ def main():
     path = os.path.join(os.environ["SIGNOFF_DIR"], "curves.csv")
     with open(path, "w", newline="") as fh:
         out = csv.writer(fh)
-        out.writerow([f"# made by benches/curves.py at {name}: {vdd} V, {temp} C (schematic)"])
+        out.writerow([f"# made by benches/curves.py at {name}: {vdd} V, {temp} C (extracted ring_core when its layout key is set, else its schematic; schematic tailbias, vtoi and outbuf)"])
         out.writerow(["code", "vctrl_v", "f_mhz", "ring_swing_vpp"])
         out.writerows(rows)
     print(f"points = {len(rows)}")

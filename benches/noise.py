@@ -1,7 +1,10 @@
 """noise: phase noise at 1 MHz offset, an ESTIMATE from ngspice .noise on the
 delay cell (ngspice has no periodic noise analysis and its devices are silent
-in transient). Prints pn_1mhz_dbc_hz and, on lines starting with '#', the
-numbers behind it.
+in transient). Prints pn_1mhz_dbc_hz, its three parts pn_cell_dbc_hz (the
+delay cell's own white part L_w), pn_vp_dbc_hz (vtoi's, L_VP) and pn_nb_dbc_hz
+(tailbias's, L_NB), and kvco_local_mhz_v (the local Kvco at 0.8 V that L_VP
+uses), all the same estimate; on lines starting with '#', the numbers behind
+them.
 
 Point: VCTRL 0.8 V, band code CODE (fixed, no trim: only tuning and carrier
 trim), the corner's supply and temperature.
@@ -440,7 +443,12 @@ def main():
         print(f"# {what} noise at 1 MHz by device: "
               + ", ".join(f"{n} {100 * v:.1f} %" for n, v in top))
     pn = 10 * math.log10(l_w + l_vp + l_nb)
-    print(f"# ESTIMATE: L(1 MHz) = 10 log10(L_w + L_VP + L_NB) at f0 {f0 / 1e6:.1f} MHz")
+    print(f"# ESTIMATE: L(1 MHz) = 10 log10(L_w + L_VP + L_NB) at f0 {f0 / 1e6:.1f} MHz; "
+          "each part below is the same estimate, not a periodic noise analysis")
+    print(f"pn_cell_dbc_hz = {10 * math.log10(l_w):.2f}")
+    print(f"pn_vp_dbc_hz = {10 * math.log10(l_vp):.2f}")
+    print(f"pn_nb_dbc_hz = {10 * math.log10(l_nb):.2f}")
+    print(f"kvco_local_mhz_v = {kvco / 1e6:.1f}")
     print(f"pn_1mhz_dbc_hz = {pn:.2f}")
     return 0
 

@@ -4,23 +4,20 @@ One ngspice process (libngspice) a bench run: the deck is written once into
 $SIGNOFF_DIR, sourced once (models load once), and every transient after it
 changes only parameters (alterparam + reset) and the temperature.
 
-The fixture is the plan's (architecture, "Benches and figures"):
-- VCTRL through 10 kOhm with 10 pF to VSS (the loop filter's source);
-- EN and B2..B0 through 1 kOhm, EN with 100 ps edges (B is static here);
-- IREF as 20 uA in parallel with 1 MOhm and 1 pF;
-- the outputs into the driver-stage load (benches/txload.spice), which has a
-  supply of its own so that the IP's current is read alone;
-- the ring kicked by seeded trrandom current noise between X3P and X3N:
-  gaussian, one value per KICK_TS, sigma from the loads' thermal noise
-  current (see KICK_SIGMA), since ngspice's devices are silent in transient.
+The fixture is benches/fixture.spice, the same file that the plain decks
+(startup, duty, disabled, powerup) include: supplies, the loop-filter
+source on VCTRL, IREF, EN and the band pins through 1 kOhm, the driver-stage
+load, and the seeded trrandom kick between X3P and X3N (its size is worked
+out there). The IP is instanced before the fixture, as in the decks.
 
 Every figure a bench prints comes from a transient run here; a failed
-simulation raises SpiceError and the bench exits non-zero.
+simulation raises SpiceError and the bench exits non-zero. The output
+checks below (out_figures, outputs_at_ring) also serve benches/post.py,
+which reads the decks' waveforms under the same vector names.
 """
 import os
 import sys
 
-import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -28,13 +25,6 @@ sys.path.insert(0, ROOT)
 from tools.spice import Ngspice, SpiceError  # noqa: E402
 from tools import measure as M  # noqa: E402
 from tools import trim as T  # noqa: E402
-
-# Kick: a load resistor of about 1.2 kOhm at the fast end has a thermal
-# noise current of sqrt(4kT/R) = 3.7 pA/rtHz at 27 C (the noise bench reads
-# the same loads' noise from .noise). Held for KICK_TS, white up to
-# 1/(2 KICK_TS) = 50 GHz: sigma = 3.7 pA/rtHz * sqrt(50 GHz) = 0.83 uA.
-KICK_TS = "10p"
-KICK_SIGMA = "0.83u"
 
 NODES_RING = ["xdut.xcore.x1p", "xdut.xcore.x1n", "xdut.xcore.x2p", "xdut.xcore.x2n",
               "xdut.x3p", "xdut.x3n"]
@@ -53,37 +43,6 @@ def corner():
             float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")))
 
 
-FIXTURE = """\
-* supplies: the IP alone on VDD, the load on a supply of its own
-* vdd0 = 1: a steady supply; vdd0 = 0: a ramp from 0 over tramp, starting at ten
-VDD vdd 0 PWL(0 {vdd0*vdd} {ten} {vdd0*vdd} {ten+tramp} {vdd})
-VLD vdd_load 0 {vdd}
-* control: loop-filter source
-VCT vct_src 0 {vctrl}
-RCT vct_src vctrl 10k
-CCT vctrl 0 10p
-* reference: 20 uA || 1 MOhm || 1 pF
-IREF 0 iref 20u
-RREF iref 0 1Meg
-CREF iref 0 1p
-* enable: en0 = 1 holds EN high from the operating point; en0 = 0 raises it
-* at ten with an edge of tedge (100 ps); with vdd0 = 0 and tedge = tramp it
-* follows the supply ramp, as an EN pin tied to VDD would
-VEN en_src 0 PULSE({en0*vdd} {vdd} {ten} {tedge} 100p 1 2)
-REN en_src en 1k
-* band code, static, through 1 kOhm
-VB2 b2_src 0 {vdd*floor(code/4)}
-VB1 b1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VB0 b0_src 0 {vdd*(code-2*floor(code/2))}
-RB2 b2_src b2 1k
-RB1 b1_src b1 1k
-RB0 b0_src b0 1k
-XDUT vdd 0 vctrl iref en b2 b1 b0 outp outn lugsail_ring
-XLOAD outp outn vdd_load 0 txload
-IKICK xdut.x3p xdut.x3n DC 0 TRRANDOM(2 {kick_ts} 0 {kick_sigma} 0)
-"""
-
-
 class Vco:
     """The IP in its fixture, in one ngspice process."""
 
@@ -97,10 +56,10 @@ class Vco:
                  f".include {header}",
                  f".include {netlist}",
                  f".include {os.path.join(ROOT, 'circuit', 'lugsail_ring.spice')}",
-                 f".include {os.path.join(ROOT, 'benches', 'txload.spice')}",
-                 f".param vctrl=0.8 code=0 en0=1 ten=1n tedge=100p vdd0=1 tramp=1n "
-                 f"kick_ts={KICK_TS} kick_sigma={KICK_SIGMA}",
-                 FIXTURE, extra, ".end", ""]
+                 ".param vctrl=0.8 code=0 en0=1 ten=1n tedge=100p vdd0=1 tramp=1n",
+                 "XDUT vdd 0 vctrl iref en b2 b1 b0 outp outn lugsail_ring",
+                 f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+                 extra, ".end", ""]
         with open(deck, "w") as f:
             f.write("\n".join(lines))
         self.ng = Ngspice(os.path.join(self.dir, f"{name}.ngspice.log"))
@@ -180,13 +139,6 @@ def outputs_at_ring(w, vdd, t_from, tol=M.FREQ_TOL):
     except M.MeasureError as exc:
         return str(exc)
     return None
-
-
-def ip_current_ma(w, t_settle):
-    """The IP's mean VDD current over whole output periods (mA)."""
-    t = w["time"]
-    idd = -w["i(vdd)"]
-    return 1e3 * M.mean_over_periods(t, idd, w["v(outp)"] - w["v(outn)"], t_settle)
 
 
 def trim(vco, process_vdd=1.8, temp=27.0, tstop_ns=16.0, t_settle_ns=8.0, log=print):

@@ -144,6 +144,27 @@ def test_mean_over_periods():
     assert m.mean_over_periods(t, i, v, 1e-9) == pytest.approx(1e-3, rel=2e-3)
 
 
+def test_window_mean_of_a_known_step_and_ramp():
+    t = np.linspace(0, 20e-9, 2001)
+    # 2 uA, then 6 uA from 10 ns: the mean over the last 10 ns is 6 uA,
+    # over the last 15 ns (2 * 5 + 6 * 10) / 15 = 4.667 uA
+    i = np.where(t < 10e-9, 2e-6, 6e-6)
+    assert m.window_mean(t, i, 10e-9) == pytest.approx(6e-6, rel=1e-9)
+    assert m.window_mean(t, i, 5e-9) == pytest.approx(14e-6 / 3, rel=2e-3)
+    # a ramp down: the sign and the window's end both count
+    assert m.window_mean(t, -1e-3 * t / 20e-9, 10e-9) == pytest.approx(-0.75e-3, rel=1e-9)
+
+
+def test_window_mean_refuses_a_window_past_the_end():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(m.MeasureError):
+        m.window_mean(t, np.ones_like(t), 25e-9)
+    bad = np.ones_like(t)
+    bad[1500] = float("nan")
+    with pytest.raises(m.MeasureError):
+        m.window_mean(t, bad, 10e-9)
+
+
 def test_read_wrdata_missing_and_garbled(tmp_path):
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(tmp_path / "nothing.txt"), ["v(a)"])

@@ -354,6 +354,13 @@ def mean_over_periods(t, y, ref, t_settle):
     return float(np.trapezoid(yy, tt) / (tt[-1] - tt[0]))
 
 
+def window_mean(t, y, t_from):
+    """Time average of y (e.g. a supply current) from t_from to the end,
+    trapezoidal, for a signal with no period to average over."""
+    t, y = window(t, y, t_from)
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
 def rail_to_rail(t, vp, vn, vdd, t_from, low_pct=10.0, high_pct=90.0, min_cycles=5):
     """True when both sides keep crossing below low_pct and above high_pct of VDD
     after t_from: at least min_cycles such swings each, and no stall at the end."""

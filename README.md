@@ -10,12 +10,15 @@ VDD. A control voltage (0.4 to 1.2 V) from a PLL loop filter tunes it, a
 static 3-bit band code centres it once per part at 27 C, and a CML-to-CMOS
 buffer drives the transmitter's driver stage rail to rail.
 
-This is the drawn-core landing: every block exists as transistors, the ring
-core is drawn (`layout/ring_core.py`), checked on its own (Magic and KLayout
-DRC, netgen LVS, Magic extraction: `signoff/ring_core.toml`), and every bench
-of the whole IP runs the core's extracted netlist with the schematic bias
-blocks and buffer. The behavioural model does not exist yet; it stands in
-`signoff/pending`.
+Every block exists as transistors, the ring core is drawn
+(`layout/ring_core.py`) and checked on its own (Magic and KLayout DRC, netgen
+LVS, Magic extraction: `signoff/ring_core.toml`), and every bench of the whole
+IP runs the core's extracted netlist with the schematic bias blocks and
+buffer. The behavioural model (`model/lugsail_ring.va`, Verilog-A compiled by
+OpenVAF) is fitted at each corner from block simulations and carries the
+full tuning grid. The datasheet is [doc/datasheet.md](doc/datasheet.md);
+design failures are in [doc/failures.md](doc/failures.md) and the design
+review's findings in [doc/design_review.rst](doc/design_review.rst).
 
 ## Block diagram
 
@@ -48,57 +51,65 @@ signoff/lugsail_ring.toml` made on this tree on 2026-12-25 (ngspice-45,
 sky130A; corners tt 1.80 V 27 C, ss 1.62 V -40 C with res and cap high, ff
 1.98 V 85 C with res and cap low, each bench at -40, 27 and 85 C where its row
 asks). In that run every bench of the whole IP (tuning, carrier, startup,
-duty, range, noise, powerup, disabled) simulates the **extracted** `ring_core`
-(Magic, from the drawn core) with the pair's p-well junction beside it and
-the schematic tailbias, vtoi and outbuf; bias_enable, vtoi_sweep and
-stability hold no ring_core and are schematic only. The rows the
-specification judges on the extracted core (tuning, pushing, drift) are so
-judged here. The table is printed from that run's report by
-`tools/results_table.py`; each line is the row's worst figure and where it
-was met. Its verdict is SIGNOFF OPEN: what fails stands in
-`signoff/pending`.
+duty, range, noise, powerup, disabled, model) simulates the **extracted**
+`ring_core` (Magic, from the drawn core) with the pair's p-well junction
+beside it and the schematic tailbias, vtoi and outbuf; bias_enable,
+vtoi_sweep and stability hold no ring_core and are schematic only; the model
+rows are the model's, fitted at each corner. The table is printed from that
+run's report by `tools/results_table.py "sign-off run 2026-12-25" --source`;
+each line is the row's worst figure, where it was met and where it comes
+from. That run still listed the two rows `bias_nc_settle` and
+`bias_iofs_settle` in `signoff/pending`, which they no longer need (its
+verdict was SIGNOFF FAIL for those two stale lines alone); they are removed,
+so the verdict is SIGNOFF OPEN: what fails stands in `signoff/pending`.
 
 Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at
-VCTRL = 0.670 V, supply current 3.88 mA (1.2 V control, code 0, the most).
+VCTRL = 0.671 V, supply current 3.78 mA (1.2 V control, code 0, the most).
 The trim picks code 1 at ss and code 5 at ff.
 
-| row | result | worst figure, limit, corner (sign-off run 2026-12-25) |
-|---|---|---|
-| `main_typical` | pass | 0.6697 V (at least 0.4, at most 1.2) at tt |
-| `main_corners` | pass | 0.6544 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.6544 to 0.8874 |
-| `tuning_low` | pass | 2337.5 MHz (at most 2380) at tt; 3 values from 2176.7 to 2337.5 |
-| `tuning_high` | pass | 2537.26 MHz (at least 2500) at ss; 3 values from 2537.3 to 2679.3 |
-| `pushing` | pass | 113.49 MHz/V (at most 120) at ss temp=85; 9 values from 10.14 to 113.49 |
-| `temp_drift` | pass | 6.991 % (at most 8) at ss; 3 values from 2.251 to 6.991 |
-| `ring_swing` | pass | 0.5281 V (at least 0.5) at ss; 3 values from 0.5281 to 0.5372 |
-| `out_low` | pass | -0.637 % (at most 10) at ss; 3 values from -1.208 to -0.637 |
-| `out_high` | pass | 99.223 % (at least 90) at ss; 3 values from 99.223 to 102.83 |
-| `duty_low` | pass | 49.629 % (at least 45) at ss; 3 values from 49.629 to 50.698 |
-| `duty_high` | pass | 51.804 % (at most 55) at ss; 3 values from 51.304 to 51.804 |
-| `duty_mismatch_low` | pass | 48.741 % (at least 45) at tt sample 29; 30 values from 48.741 to 50.932 |
-| `duty_mismatch_high` | pass | 52.453 % (at most 55) at tt sample 29; 30 values from 50.283 to 52.453 |
-| `startup` | pass | 2.937 ns (at most 20) at ss temp=-40; 18 values from 1.302 to 2.937 |
-| `supply_current` | pass | 3.884 mA (at most 4) at tt; 2 values from 3.2427 to 3.884 |
-| `buffer_stability` | pass | 0.07761 dB (at most 1) at tt; 3 values from 0.07034 to 0.07761 |
-| `model_agreement` | fail | there is no [[bench]] named model yet |
-| `bias_nc_settle` | pass | 2.15982 ns (at most 3) at ss; 3 values from 1.656 to 2.1598 |
-| `bias_iofs_settle` | pass | 2.67651 ns (at most 3) at ss; 3 values from 1.9918 to 2.6765 |
-| `bias_vp_settle` | fail | 22.17 ns (at most 4) at ff; 3 values from 17.293 to 22.17, 3 outside |
-| `vtoi_bandwidth` | pass | 52.8441 MHz (at least 50) at ss; 3 values from 52.844 to 62.167 |
-| `control_range_oscillates` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| `control_range_monotonic` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| `powerup_enable_tied` | pass | 5.338 ns (at most 20) at ss; 3 values from 3.742 to 5.338 |
-| `disabled_current` | pass | 7.452 uA (at most 10) at ff; 3 values from 2.75 to 7.452 |
-| `disabled_outputs_low` | pass | 0.005 % (at most 10) at ff; 3 values from 0 to 0.005 |
-| `pushing_stretch` (stretch) | printed | 113.49 MHz/V (at most 50) at ss temp=85; 9 values from 10.14 to 113.49, 6 outside |
-| `phase_noise` (stretch) | printed | -65.23 dBc/Hz (at most -90) at ff; 3 values from -66.57 to -65.23, 3 outside |
-| fault `outbuf_selfbias_to_vss` | pass | caught by spec:startup: 40 ns (at most 20) at tt temp=-40; 9 values from 40 to 40, 9 outside |
+| row | result | worst figure, limit, corner (sign-off run 2026-12-25) | from |
+|---|---|---|---|
+| `main_typical` | pass | 0.6705 V (at least 0.4, at most 1.2) at tt | extracted core |
+| `main_corners` | pass | 0.6547 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.6547 to 0.8894 | extracted core |
+| `tuning_low` | pass | 2338.08 MHz (at most 2380) at tt; 3 values from 2177.2 to 2338.1 | extracted core |
+| `tuning_high` | pass | 2534.86 MHz (at least 2500) at ss; 3 values from 2534.9 to 2675.7 | extracted core |
+| `pushing` | pass | 112.91 MHz/V (at most 120) at ss temp=85; 9 values from 8.76 to 112.91 | extracted core |
+| `temp_drift` | pass | 7.029 % (at most 8) at ss; 3 values from 2.254 to 7.029 | extracted core |
+| `ring_swing` | pass | 0.5273 V (at least 0.5) at ss; 3 values from 0.5273 to 0.5369 | extracted core |
+| `out_low` | pass | -0.647 % (at most 10) at ss; 3 values from -1.209 to -0.647 | extracted core |
+| `out_high` | pass | 99.157 % (at least 90) at ss; 3 values from 99.157 to 102.84 | extracted core |
+| `duty_low` | pass | 49.616 % (at least 45) at ss; 3 values from 49.616 to 50.703 | extracted core |
+| `duty_high` | pass | 51.805 % (at most 55) at ss; 3 values from 51.303 to 51.805 | extracted core |
+| `duty_mismatch_low` | pass | 47.457 % (at least 45) at tt sample 18; 30 values from 47.457 to 50.949 | extracted core |
+| `duty_mismatch_high` | pass | 52.06 % (at most 55) at tt sample 8; 30 values from 50.193 to 52.06 | extracted core |
+| `startup` | pass | 2.933 ns (at most 20) at ss temp=-40; 18 values from 1.286 to 2.933 | extracted core |
+| `supply_current` | pass | 3.7788 mA (at most 4) at tt; 2 values from 3.1346 to 3.7788 | extracted core |
+| `buffer_stability` | pass | 0.07761 dB (at most 1) at tt; 3 values from 0.07034 to 0.07761 | schematic |
+| `model_agreement` | pass | 2.112 % (at most 3) at ss; 3 values from 0.171 to 2.112 | model against extracted core |
+| `bias_nc_settle` | pass | 2.17705 ns (at most 3) at ss; 3 values from 1.6322 to 2.177 | schematic |
+| `bias_iofs_settle` | pass | 2.31928 ns (at most 3) at ss; 3 values from 1.6862 to 2.3193 | schematic |
+| `bias_vp_settle` | fail | 252.414 ns (at most 4) at ss; 3 values from 44.356 to 252.41, 3 outside | schematic |
+| `vtoi_bandwidth` | pass | 53.0779 MHz (at least 50) at ss; 3 values from 53.078 to 62.109 | schematic |
+| `control_range_oscillates` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core |
+| `control_range_monotonic` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core |
+| `powerup_enable_tied` | pass | 5.223 ns (at most 20) at ss; 3 values from 4.024 to 5.223 | extracted core |
+| `disabled_current` | pass | 7.452 uA (at most 10) at ff; 3 values from 2.75 to 7.452 | extracted core |
+| `disabled_outputs_low` | pass | 0.005 % (at most 10) at ff; 3 values from 0 to 0.005 | extracted core |
+| `model_grid_tuning_low` | pass | 2358.29 MHz (at most 2380) at tt; 3 values from 2182 to 2358.3 | model |
+| `model_grid_tuning_high` | pass | 2531.68 MHz (at least 2500) at ss; 3 values from 2531.7 to 2661.8 | model |
+| `kvco_linearity_high` | fail | 2.607 (at most 2) at ss; 3 values from 2.378 to 2.607, 3 outside | model |
+| `kvco_linearity_low` | fail | 0.02 (at least 0.5) at ss; 3 values from 0.02 to 0.118, 3 outside | model |
+| `pushing_stretch` (stretch) | printed | 112.91 MHz/V (at most 50) at ss temp=85; 9 values from 8.76 to 112.91, 6 outside | extracted core |
+| `phase_noise` (stretch) | printed | -65.01 dBc/Hz (at most -90) at ss; 3 values from -66.5 to -65.01, 3 outside | estimate (.noise on the delay cell, extracted loads) |
+| fault `outbuf_selfbias_to_vss` | pass | caught by spec:startup: 40 ns (at most 20) at tt temp=-40; 9 values from 40 to 40, 9 outside | extracted core |
+| fault `vtoi_clamp_quarter_width` | pass | caught by spec:model_grid_tuning_high: 2317.64 MHz (at least 2500) at tt; 3 values from 2317.6 to 2475.9, 3 outside | model |
 
-Margins of the tightest rows (extracted core): `pushing` 113.5 MHz/V at ss,
-85 C (6.5 under 120); `supply_current` 3.884 mA (0.12 under 4.0);
-`ring_swing` 0.528 V at ss (0.028 over 0.5); `tuning_high` 2537.3 MHz at ss
-(37 over 2500); `tuning_low` 2337.5 MHz at tt (42.5 under 2380);
-`temp_drift` 6.99 % at ss (1.0 under 8).
+Margins of the tightest rows (extracted core): `pushing` 112.9 MHz/V at ss,
+85 C (7.1 under 120); `supply_current` 3.779 mA (0.22 under 4.0);
+`ring_swing` 0.527 V at ss (0.027 over 0.5); `tuning_high` 2534.9 MHz at ss
+(34.9 over 2500); `tuning_low` 2338.1 MHz at tt (41.9 under 2380);
+`temp_drift` 7.03 % at ss (0.97 under 8); `model_agreement` 2.11 % at ss
+(0.89 under 3).
 
 The core alone (`signoff run signoff/ring_core.toml`, same day): DRC clean
 in Magic and KLayout, LVS match (90 devices, 13 ports), 456 fF of wiring
@@ -110,13 +121,17 @@ in [doc/crossings.md](doc/crossings.md). The phase-noise figure is an
 estimate from `.noise` on the delay cell (the noise bench says so), not a
 periodic-noise analysis.
 
-![Tuning curves at tt](doc/tuning_tt.png)
+![Tuning curves at tt, ss and ff](doc/tuning.png)
 
-Tuning curves at tt, 1.8 V, 27 C, every band code, VCTRL 0 to VDD (extracted
-core; `make curves`, the `curves` bench, 72 transients, 2026-12-25, with the
-2 ps largest step the benches used before the sign-off run; plotted by
-`make plots`, doc/plots.py). Above about 1.1 V the fast-end clamp holds I_v,
-so f flattens; the specification's control range is shaded.
+Tuning curves at the corners' own supply and temperature, every band code,
+VCTRL 0 to VDD: the model's lines (the model bench of the sign-off run) over
+the transistors' points (extracted core, `make curves`, 72 transients a
+corner, 2026-12-25); plotted by `make plots` (doc/plots.py). The curve is
+flat below about 0.6 V, where the loads' triode device is still off, and
+above about 1.1 V, where vtoi's clamp holds I_v; the specification's
+control range and the 2.38 to 2.50 GHz window are shaded. Below about 0.3 V
+the model runs 2 to 3 % high: vtoi's laws are fitted where the diode carries
+more than 1 uA (doc/failures.md, note 86).
 
 ## The drawn core
 
@@ -157,7 +172,7 @@ so f flattens; the specification's control range is shaded.
   overlap between the well and the deep n-well is left in the extracted
   netlist as well, so the extracted runs carry that part twice.
 - Body tie: the pair keeps its body on its tail. With the junction in place,
-  pushing is at most 113.5 MHz/V over every corner and temperature
+  pushing is at most 112.9 MHz/V over every corner and temperature
   (carrier, extracted core) against 120; on VSS the review's trial run read
   130.1 MHz/V at ss, -40 C.
 
@@ -176,6 +191,69 @@ Magic and KLayout, LVS in netgen, Magic's capacitance extraction, its one
 row on the core alone (`core`: the core on a bias fixture of kit devices,
 band codes 0 and 7) and the planted layout fault.
 
+The benches of the whole IP that need no trim or search, `startup`, `duty`,
+`disabled` and `powerup`, are plain ngspice decks (`benches/NAME.sp`): each
+instantiates the IP, includes the shared fixture `benches/fixture.spice`
+(supplies, the loop-filter source on VCTRL, IREF, EN and the band pins
+through 1 kOhm, the driver-stage load, the seeded kick), runs its
+transients in `.control` (two codes by `alterparam` and `reset` where it
+needs two) and writes their waveforms into its run folder, from which
+`benches/post.py NAME` prints the figures with `tools/measure.py`. signoff
+reads a deck's `.include` paths from the deck's own folder and writes the
+included text into the run's deck, so the decks run from any clone. The
+benches that trim, search or loop over many points (tuning, carrier, range,
+noise, plan, curves) are command benches on `benches/vco.py`, which
+includes the same fixture.
+
+## The model
+
+`model/lugsail_ring.va` is the IP's frequency as the circuit's equations, in
+Verilog-A compiled by OpenVAF: its output `fout` is 1 V a GHz, a continuous
+function of VCTRL, the band code, VDD and the temperature (continuous-time
+only: OpenVAF compiles cross, timer and absdelay, and ngspice runs them
+wrong). Block by block: vtoi's V-to-I law (a PTAT floor capped by its sink,
+plus a source-degenerated branch clamped at a copy of IOFS) gives I_v; the
+diode at VP (the EKV law, inverted, with a mobility-loss term) gives Vsg; the
+loads are the poly (the kit's res_high_po temperature terms) in parallel with
+the triode pfet, whose conductance rises as a power of its overdrive above
+an onset that moves with VDD; the node is C0 + code Cu; f = G_load / (2 N
+ln2 C) with a supply term.
+
+The `model` bench (`benches/model.py`, a command bench: it fits and trims)
+fits it at each corner from block simulations of that corner, all on the
+extracted core: vtoi DC sweeps (-40, 27, 85 C; 1.62, 1.80, 1.98 V) for the
+vtoi and diode laws; transients of the whole IP for the load, node and
+supply laws (the trim's probes; codes 0 and 7 at 27 C and at 1.0 V at the
+temperature ends; the trimmed band at 0.4 and 1.2 V at the four corners of
+temperature and supply; the trimmed band at 0.6 and 1.0 V at the corner's
+own supply and temperature). It then compares the compiled model with the
+transistors at a point that is not fitted: 0.8 V, the trimmed band, the
+corner's supply and temperature (`error_pct`, the locked row
+`model_agreement`, 3 %), and sweeps the whole grid with it (every code,
+VCTRL 0 to VDD in 10 mV, -40 to 85 C, 1.62 to 1.98 V): the tuning rows over
+the grid (`model_grid_tuning_low`, `model_grid_tuning_high`) and the Kvco
+linearity (`kvco_linearity_high`, `kvco_linearity_low`: the largest and
+smallest local Kvco over 0.45 to 1.15 V against the mean slope, within a
+factor of 2). The planted fault `tests/faults/vtoi_clamp_quarter_width.patch`
+(vtoi's clamp drawn at a quarter of its width) must move the grid's fast
+end out of its row.
+
+Model figures (the model bench of the sign-off run, 2026-12-25; the check
+point is 0.8 V, the trimmed band, the corner's own supply and temperature;
+the grid figures hold the band at its 27 C, 1.8 V trim over -40 to 85 C and
+1.62 to 1.98 V; Kvco figures over 0.45 to 1.15 V, the worst over the grid;
+the mean Kvco at the corner's supply and temperature):
+
+| corner | band | f transistors (MHz) | f model (MHz) | `error_pct` (<= 3) | largest fit residual (%) | grid f(0.4 V) max (<= 2380) | grid f(1.2 V) min (>= 2500) | Kvco mean (MHz/V) | max / mean (<= 2) | min / mean (>= 0.5) | max / min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 2586.17 | 2573.10 | 0.505 | 1.34 | 2358.3 | 2661.8 | 606.5 | 2.522 | 0.118 | 20.7 |
+| ss | 1 | 2413.94 | 2362.95 | 2.112 | 1.79 | 2182.0 | 2531.7 | 641.5 | 2.607 | 0.020 | 128.1 |
+| ff | 5 | 2544.33 | 2548.69 | 0.171 | 1.11 | 2314.3 | 2636.2 | 526.7 | 2.378 | 0.082 | 27.8 |
+
+The model's planted fault (vtoi's clamp at a quarter of its width) drops
+the refitted model's grid fast end to 2317.6 to 2475.9 MHz over the three
+corners (2317.6 at tt) against 2500: caught at every corner (sign-off run).
+
 ## Commands
 
 - `make`: installs the Python packages the benches import, then runs the main
@@ -191,16 +269,22 @@ band codes 0 and 7) and the planted layout fault.
   committed); `make layout-plot` draws `doc/ring_core_layout.png` from it.
 - `make plan`: the band bank's figures (span, first step, f at code 4) at
   tt, ss and ff, for the frequency plan below.
-- `make curves` and `make plots`: the tuning curves at tt and their plot.
+- `make model`: compiles the behavioural model with OpenVAF into
+  `build/model/lugsail_ring.osdi` (never committed); every `signoff` run of
+  `signoff/lugsail_ring.toml` loads it (its `[spice] osdi`), and `make test`
+  and `make` build it first.
+- `make curves`: the tuning curves of the whole IP at tt, ss and ff (72
+  transients a corner, outside CI); `make plots` draws the datasheet's plots
+  (`doc/plots.py`) from them and from the last sign-off run.
 - `make crossings`: the blocks' shortest benches at the four crossed corners,
   once, outside CI (`benches/crossings.toml`; results in
   [doc/crossings.md](doc/crossings.md)).
 - `.ci/run`: installs what it uses and calls `make test`.
 
 Tools of the machine, not installed by the project: `signoff`, ngspice-45
-with libngspice, Magic, netgen, KLayout, and the SKY130 kit at
-`$PDK_ROOT/sky130A`. The layout script needs gdstk and the plots
-matplotlib, both in `requirements.txt`.
+with libngspice, OpenVAF, Magic, netgen, KLayout, and the SKY130 kit at
+`$PDK_ROOT/sky130A`. The layout script needs gdstk, the plots matplotlib and
+the model bench's fits scipy, all in `requirements.txt`.
 
 ## The band trim (product rule)
 
@@ -226,28 +310,27 @@ the worst over temperature and supply at the trimmed code; d at each end at
 the corner's supply). The table is printed by `tools/plan_table.py` from
 those logs.
 
-f_ff / f_ss at code 4 (27 C, 1.8 V, 0.8 V) = 1.532; the span must be >= 1.05 x that = 1.608
 
 | corner | f code 4 (MHz) | span | s (%) | TR worst (%) | d at 0.4 V (%) | d at 1.2 V (%) | pushing (MHz/V) | (1+TR)(1-d)/(1+d) | (2.50/2.38)(1+s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2177.2 | 1.817 | 10.0 | 17.6 | 3.3 | 2.6 | 73 | 1.101 | 1.155 |
-| ss | 1791.5 | 1.953 | 11.6 | 22.0 | 6.2 | 3.8 | 113 | 1.078 | 1.173 |
-| ff | 2744.0 | 1.686 | 8.4 | 15.6 | 2.5 | 1.5 | 33 | 1.100 | 1.138 |
+| tt | 2176.3 | 1.816 | 9.9 | 17.6 | 3.3 | 2.7 | 73 | 1.101 | 1.155 |
+| ss | 1791.5 | 1.954 | 11.6 | 22.1 | 6.1 | 3.9 | 113 | 1.079 | 1.173 |
+| ff | 2742.0 | 1.686 | 8.4 | 15.6 | 2.5 | 1.4 | 32 | 1.100 | 1.138 |
 
 What the numbers say:
-- The span meets 1.05 f_ff/f_ss = 1.608 at every corner (1.686 at ff, the
+- The span meets 1.05 f_ff/f_ss = 1.607 at every corner (1.686 at ff, the
   least), and the trim lands inside the bank with a code to spare at both
   ends: tt code 2, ss code 1, ff code 5.
-- The inequality is not met at any corner (tt 1.101 against 1.155, ss 1.078
+- The inequality is not met at any corner (tt 1.101 against 1.155, ss 1.079
   against 1.173, ff 1.100 against 1.138). The tuning rows are met all the
-  same (f_lo_mhz worst 2337.5 MHz at tt, f_hi_mhz worst 2537.3 MHz at ss),
+  same (f_lo_mhz worst 2338.1 MHz at tt, f_hi_mhz worst 2534.9 MHz at ss),
   because the inequality charges d both ways at both ends, while the
   measured drift moves both ends the same way and the trim centres the band
   on it.
 - Chosen from it: C0 = a fixed 2.5 x 2.5 um MIM (12.5 fF) a node plus the
   drawn wiring (17.0 to 17.7 fF), the pair, load and switch capacitance; Cu
   = one 2.5 x 2.5 um MIM (12.5 fF) a bit unit, bits 1:2:4 (band_bank); s =
-  Cu/C0 = 10.0 % at tt, 11.6 % at ss, 8.4 % at ff. Kvco 546 MHz/V at tt (490
+  Cu/C0 = 9.9 % at tt, 11.6 % at ss, 8.4 % at ff. Kvco 544 MHz/V at tt (484
   at ff, 635 at ss: the mean slope from 0.4 to 1.2 V at 27 C, `tuning`
   kvco_mhz_v, sign-off run), above the specification's 450 MHz/V
   first guess, as the plan expected.
@@ -257,38 +340,38 @@ What the numbers say:
 Seconds from the sign-off run of 2026-12-25 (8 cores, one ngspice thread a
 run, the extracted core in every bench of the IP). Transients are 16 ns
 unless said; the bench logs print their own counts and times where they
-loop. The largest time step is 5 ps (benches/vco.py says why).
+loop. The largest time step is 5 ps (benches/vco.py and
+benches/startup.sp say why).
 
 | bench | runs in `signoff run` | transients a run | s a transient | longest run (s) |
 |---|---|---|---|---|
-| tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 12.9 on average | 344 |
-| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | 13.3 on average | 251 |
-| startup | 10 | 2 (40 ns each) | 29 on average | 65 |
-| duty | 30 mismatch samples at tt | 2 (20 ns each) | about 20 | 43 |
-| range | 3 | 14 (24 ns each) | about 17 | 242 |
-| noise | 3 | 4 transients and one .noise | | 60 |
-| powerup | 3 | 1 (40 ns) | about 28 | 28 |
-| disabled | 3 | 1 (20 ns) | about 15 | 15 |
-| stability, bias_enable, vtoi_sweep | 3 each | an ac sweep; one 24 ns transient; op and ac | 1 or less | 1 |
-| the planted fault (startup row at 9 corner-temperatures) | 1 | 2 a corner | | 123 in all |
+| model | 3 corners | 25 to 27 (trim, fit points 20 ns, the check) and 9 DC sweeps, then the compiled model over the grid | about 15 | 419 |
+| tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 13.1 to 13.5 | 365 |
+| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | about 13 | about 250 |
+| startup (deck) | 10 | 2 (40 ns each) | about 29 | about 65 |
+| duty (deck) | 30 mismatch samples at tt | 2 (20 ns each) | about 20 | about 45 |
+| range | 3 | 14 (24 ns each) | about 17 | about 240 |
+| noise | 3 | 5 transients and three .noise runs | | about 60 |
+| powerup, disabled (decks) | 3 each | 1 (40 ns; 20 ns) | about 28; 15 | about 30 |
+| stability, vtoi_sweep | 3 each | an ac sweep; op and ac | 1 or less | 1 |
+| bias_enable (deck) | 3 | one 400 ns transient | a few | a few |
+| the planted faults | 2 | startup at 9 corner-temperatures; the model bench at 3 corners | | 424 in all |
 
-The `spec` check took 849 s and the fault 123 s: 973 s for `signoff run
-signoff/lugsail_ring.toml`. `signoff run signoff/ring_core.toml` took about
-45 s (DRC 6 s, LVS and extraction 1 s each, its bench 34 s, its fault 2 s).
-The whole `.ci/run` on a clean clone of this tree with an empty HOME took
-1004 s on 2026-12-25 (pip install, the layout, 46 tests in 0.3 s, `signoff
-run signoff/lugsail_ring.toml` with spec 856 s and the fault 113 s, then
-`signoff run signoff/ring_core.toml`), inside the 30 minutes CI aims at; its
-results table is the same as the sign-off run's above, figure for figure
-(an earlier clean-clone run of the same circuits took 963 s).
+The `spec` check took 990 s and the faults 424 s: 1414 s for `signoff run
+signoff/lugsail_ring.toml`. `signoff run signoff/ring_core.toml` takes about
+45 s. CI_LINE
 
 ## What is not here yet
 
-- The behavioural model (`model/lugsail_ring.va`), its bench and the
-  `model_agreement` row; the model's planted fault.
-- The quiet tuning path (design review SR-3): the phase-noise estimate is
-  set by the bias lines, and VP settles slowly after enable
-  (`bias_vp_settle`, pending).
+- VP settles 44 to 252 ns after enable against its 4 ns budget
+  (`bias_vp_settle`, pending, doc/failures.md note 80): the ring starts in
+  3 ns, but its frequency keeps moving until VP settles.
+- A linear tuning curve (`kvco_linearity_high`, `_low`, pending, note 92):
+  the loads conduct only over the top third of vtoi's current.
+- The quiet tuning path (design review SR-3): both filters of NB and the
+  lower-noise vtoi were tried and not landed (notes 82 to 84); the
+  phase-noise estimate stays set by the bias lines (-65.0 dBc/Hz worst,
+  stretch row).
 - Layout of the bias blocks and the buffer: only `ring_core` is drawn; the
   wires between the blocks are estimated in `circuit/lugsail_ring.spice`.
 - Logic: none is needed (EN and B2..B0 drive transistor switches directly; the

@@ -20,13 +20,21 @@ only. The rows are the project's own rows of the same figures and limits.
 ## Results
 
 Runs of 2026-12-25 on this tree (`make crossings`, the same commands run in
-four streams, one a crossing). A fail is marked **fail**.
+four streams, one a crossing). A fail is marked **fail**. The bias_enable rows
+were run again after the bench's fix (`signoff sim benches/crossings.toml
+bias_enable --corner NAME`, the 400 ns run whose final is taken over 390 to
+400 ns, with tailbias's held nbf and IOFS switch, doc/failures.md note 81);
+the figures the 24 ns run gave on the former tailbias are kept in brackets:
+that run took its last nanosecond as final while NC, IOFS and VP still moved.
+The other rows were not run again after that tailbias change (it moves
+IOFS's DC level by under 1 % and NC's settled level not at all; the sign-off
+run's figures at the three corners moved accordingly, see the README).
 
 | bench: figure (limit) | ss_hv_cold | ff_lv_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| bias_enable: nc_settle_ns (<= 3) | 2.00 | 1.72 | 1.78 | 1.87 |
-| bias_enable: iofs_settle_ns (<= 3) | 2.48 | 2.11 | **18.65 fail** | 2.28 |
-| bias_enable: vp_settle_ns (<= 4) | **17.30 fail** | **22.02 fail** | **19.48 fail** | **19.31 fail** |
+| bias_enable: nc_settle_ns (<= 3) | 2.06 (2.00) | 1.65 (1.72) | 1.78 (1.78) | 1.84 (1.87) |
+| bias_enable: iofs_settle_ns (<= 3) | **27.7 fail** (2.48) | **6.45 fail** (2.11) | 1.52 (18.65) | 2.51 (2.28) |
+| bias_enable: vp_settle_ns (<= 4) | **236.0 fail** (17.30) | **44.5 fail** (22.02) | **231.8 fail** (19.48) | **52.9 fail** (19.31) |
 | vtoi_sweep: vp_bw_mhz (>= 50) | 56.0 | 59.1 | 55.6 | 57.1 |
 | stability: peaking_db (<= 1) | 0.078 | 0.075 | 0.105 | 0.054 |
 | startup: t_start_ns, codes 7 and 0, 1.2 V (<= 20) | 1.82, 2.11 | 2.02, 2.33 | 2.97, **40 fail** | 1.40 |
@@ -39,21 +47,17 @@ The startup run at ff_rc_high printed one value, 1.399 ns (both codes).
 
 ## What failed, and what was done
 
-- **vp_settle_ns at every crossing** (17.3 to 22.0 ns against 4): the same
-  miss as at the three sign-off corners (17.3 to 22.2 ns, bias_enable tt, ss
-  and ff of this tree): vtoi's 1/16 folded chain recharges its nodes slowly
-  at the slow end. Start-up still meets its row at every crossing, because
-  the ring starts before VP settles. It stays in `signoff/pending`
-  (`lugsail_ring:spec:bias_vp_settle`, and `crossings:spec:bias_vp_settle`);
-  the rework of vtoi's fold is the next step.
-- **iofs_settle_ns at ss_rc_low** (18.65 ns against 3): IOFS is within 1 %
-  of its final value from 4 ns on, then a bump of +3.5 % near 19.4 ns
-  (5.42 against 5.24 uA; the transient's IOFS current, written out from the
-  bench's own deck) carries it out of the 2 % window once. The bump falls
-  where VP's slow settling ends (19.5 ns in the same run), and IOFS is also
-  the gate of vtoi's PMOS cascodes, so the folded chain's last step is the
-  likely source; that path was not traced further. Listed in
-  `signoff/pending` (`crossings:spec:bias_iofs_settle`).
+- **The bias at enable** (bias_enable, 400 ns run): VP settles in 44.5 to
+  236.0 ns against 4 at every crossing, the same miss as at the three
+  sign-off corners (doc/failures.md note 80: vtoi's IOFS pin slews about 1 V
+  from VDD on the 4.3 uA IOFS current, then the fold's gate node charges on
+  the fold's input current, about 0.1 uA at the slow end at ss). IOFS
+  settles in 27.7 ns at ss_hv_cold and 6.45 ns at ff_lv_hot against 3: about
+  1 % of the IOFS current is still lost while vtoi's pin slews (note 81), and
+  at 1.98 V with ss devices the pin slews furthest. NC settles within 2.1 ns
+  everywhere. Start-up still meets its row at every crossing, because the
+  ring starts long before VP settles. Listed in `signoff/pending`
+  (`crossings:spec:bias_iofs_settle`, `crossings:spec:bias_vp_settle`).
 - **startup at ss_rc_low, code 0** (40 ns, the run's length; code 7 2.97 ns):
   with ss devices and low resistors and capacitors the untrimmed code 0 at
   1.2 V runs the ring at 4.0 GHz (3.66 GHz at 0.8 V), and at ss, -40 C,

@@ -423,7 +423,7 @@ BENCH --corner C`.
 75. **Duty samples at ss read 0 and 100 %.** The first 30-sample duty run at
     ss failed every sample at code 7: 16 ns with 8 ns of settling held only
     9 whole periods of the ring (under 1.25 GHz there), against the 10 the
-    output figures need. Fix: the duty bench runs 20 ns (benches/duty.py).
+    output figures need. Fix: the duty bench runs 20 ns (benches/duty.py then; benches/duty.sp now).
 
 ## Checks and CI
 
@@ -444,3 +444,215 @@ BENCH --corner C`.
     large move of the differential in a window as swing, oscillating or not. Fix: a copy
     without 11 rising zero crossings after 8 ns reads 0 (and its frequency
     measure fails the run); a ring with its tails off read 1.1 mV (dev run).
+
+## The bias at enable
+
+79. **The enable bench took a moving value as final.** `bias_enable` ran 24
+    ns and took the mean over 23 to 24 ns as each figure's final value, while
+    VP, IOFS and NC were still moving there: it read NC 1.7 to 2.2 ns, IOFS
+    2.0 to 2.7 ns and VP 17 to 22 ns. Against the mean over 390 to 400 ns of
+    a 400 ns run (within 2 mV of a DC operating point with EN high, dev op
+    runs), the same circuits settle in NC 10.7 / 2.04 / 22.1 ns, IOFS 77 / 70
+    / 76 ns and VP 82 / 255 / 43 ns at tt / ss / ff (bias_enable, schematic
+    tailbias and vtoi). Fix: the bench runs 400 ns, its EN pulse lasts 1 us
+    (it had fallen at 101 ns), and a final that moves by more than 0.2 %
+    between 380-390 and 390-400 ns makes the figure read 400, which fails.
+    The rows bias_nc_settle and bias_iofs_settle, reported met before, were
+    unmet until note 81's fix; bias_vp_settle was unmet and is far worse
+    than it read.
+80. **Why VP settles late.** With EN low no current flows in vtoi, and its
+    IOFS pin (the PMOS mirror's cascode gates, about 81 fF, and the mirror's
+    gate nq through Rq, about 87 fF) rests near VDD. At enable the 4.3 uA
+    IOFS current pulls it down by about 1 V: 30 to 40 ns. Behind it, the
+    fold's gate node (G and Gc, about 125 fF) charges on the fold's input
+    current alone: 1.05 / 0.107 / 2.33 uA at tt / ss / ff at 0.4 V, time
+    constants 6 / 37 / 3.5 ns (dev op runs and probes of the bench's deck,
+    schematic). With the reference nodes forced to their finals by ideal
+    switches (a test-only run) VP still took 55.7 ns at tt; with the fold's
+    nodes forced too, 1.55 ns. At ss, 0.4 V, VP's own diode carries 2.1 uA,
+    a time constant of 2 to 2.7 ns, so 4 ns needs the fold to start within
+    about 13 mV of its final value. Attempts (long dev runs, schematic, VCTRL
+    0.4 V; VP settle at tt / ss / ff against the final of a 400 ns run):
+    (a) a 1:4 fold in place of 1:16 (input mirror W=8, Rs 10.5 um, Mf W=240):
+    bandwidth 174 to 231 MHz, VP noise at 1 MHz -3 dB, settling unchanged
+    (19.4 / 17.8 / 17.4 ns on the 24 ns bench), vtoi 177 uA at 1.2 V at ff
+    (budget 150); (b) the floor cap and clamp copied straight from NB and NC,
+    without D: 21.2 to 22.3 ns on the 24 ns bench, worse; (c) a latched boost
+    pulling nq and the IOFS pin down at enable, off until EN falls: 52.6 /
+    224 / 21.3 ns, and it dragged the pin to 0.25 V (final 0.78), so IOFS
+    took 12.4 to 15.9 ns; (d) the fold's devices at L=0.15 (input W=0.5,
+    output 16 fingers of 0.5 um) with an nq-only boost: 26.1 / 88.7 / 16.6
+    ns, with the tuning law moved (Vsg at 0.4 V 0.877 / 0.944 / 0.750 V against
+    0.891 / 0.913 / 0.835). Not mended: 4 ns at the slow end needs about 30
+    times the fold's current there, or the slow end's current bypassing the
+    fold, which the supply-current margin (0.116 mA at tt) and vtoi's budget
+    (147.2 of 150 uA at ff, 1.2 V) do not hold. Listed in signoff/pending.
+81. **NC and IOFS drifted for 10 to 80 ns after enable.** After its 3 ns
+    step NC drifted by 3 % (1.215 to 1.180 V at ff) and the IOFS current by
+    7 % (5.2 to 4.86 uA) over about 100 ns (probe of the 400 ns bench at ff,
+    schematic). Causes, found one under the other (probes of the bench's
+    deck): (a) the tails' bottoms leave triode at enable and bump NB by 49
+    to 90 mV, and through the 30 ns low-pass nbf that lifted nbf by 6.8 mV
+    (tt) and 9.3 mV (ff), decaying at the filter's rate; NC moves about 3.5
+    mV and IOFS about 1 % for each mV of nbf. With nbf held ideally, NC
+    settled in 1.8 to 2.1 ns but IOFS still took 18 to 24 ns: (b) the IOFS
+    cascode's gate sat on NC and copied the NC boost's overshoot and dip
+    (1.27 V, then 0.97 V); (c) the cascode's 2.4 fF of drain on vtoi's
+    slewing IOFS pin takes C dV/dt from the pin current (2 to 4 %); (d) the
+    pin current rang at the transient's step (trapezoidal integration
+    started by the bare EN edge and the boost), by 1.5 to 2.7 %. Attempts
+    that failed: nbf's resistor from 93 to 20 um (NC 14.5 / 10.0 / 16.9 ns,
+    IOFS 35 / 30 / 36 ns at tt / ss / ff) and to 5 um (NC 11.1 / 9.3 / 12.4,
+    IOFS 24 / 24 / 27 ns), which let the bump itself through; charge
+    cancellation driven by the boost's sense node (nbf moved -6.5 to +12 mV,
+    the dummy loads that node); a hold of 12 ns (NB still 1.5 mV high when it
+    rejoined) and one over 100 ns (nbf crept 0.5 mV); the IOFS cascode at
+    W=1 on NC (ringing up to 3.8 % at ff). Fix (tailbias): nbf is sampled and
+    held: two track switches (lvt pfets, body on NB, on while EN is low and
+    at VDD = 0) join it to NB, open at enable and close again 19 / 26 / 34
+    ns later (ff / tt / ss; a ramp on 25 fF from a small copy of the unit);
+    the dummy xmdm went from W 2.4 to 3.3; the IOFS cascode's gate went to
+    the IREF pin and a series switch driven from EN through a 0.3 ns RC
+    opens IOFS. NC 1.80 / 2.18 / 1.63 ns and IOFS 1.96 / 2.32 / 1.69 ns at
+    tt / ss / ff (bias_enable, 400 ns run, schematic); IOFS's DC level moved
+    -0.3 / +0.4 / -0.8 %. About 1 % of IOFS is still lost at ss while vtoi's
+    pin slews; at the crossings ss_hv_cold and ff_lv_hot that carries IOFS
+    out of its window (27.7 and 6.4 ns; doc/crossings.md): a pre-bias of
+    vtoi's IOFS pin is the next step.
+    Faults met on the way: the first hold's gate was charged from a copy of
+    the NC branch's PMOS diode, which itself needs nbf, so every operating
+    point failed gmin stepping and one fell back to a transient operating
+    point that read 151 MHz/V of pushing at ss, -40 C; the ramp is now gated
+    from NB, which has one solution with or without VDD and EN. An NMOS
+    track switch (gate EN-bar) is off at VDD = 0, so nbf started at 0.06 V
+    and power-up read 40 ns at every corner; the PMOS switch fixed it (4.0
+    to 5.2 ns). The ramp's sink drew 1.3 to 2.2 uA while EN was low; an EN
+    series switch removed it.
+    With NC settled, the supply current at tt reads 3.779 mA (startup, 30
+    to 40 ns) against 3.884: the old figure was read while nbf was still 5.6
+    mV high and NC at 1.18 to 1.20 V against 1.128 V settled (probes of the
+    whole IP); VP still falls after 40 ns (the IP's current 3.78 mA over 30
+    to 40 ns, 3.73 over 50 to 60), so this figure still waits on
+    bias_vp_settle.
+
+## The quiet tuning path
+
+82. **A plain RC filter on NB held the tails' enable charge.** res_high_po
+    3000 um (2.7 MOhm) and six 30 x 30 um MIMs (10.8 pF) between the
+    reference node and the NB pin brought NB's part of the phase-noise
+    estimate to -100.4 / -100.5 / -98.2 dBc/Hz at tt / ss / ff (noise bench,
+    extracted core), 12 to 13 dB under the cell's own. But when NC rises the
+    tail bottoms leave deep triode and put about 95 fC on NB, 9 mV on the
+    filtered node, which the filter holds for its 30 us; a unit tail sits
+    near weak inversion, where 1 mV is 1 to 3 % of its current. A 50 fF MIM
+    from EN-bar took back part of it (-3.8 to +4.4 mV left over the corners),
+    and a VDD ramp with EN tied high left NB 10 mV high (dev runs,
+    schematic). Not landed.
+83. **A switched NB filter settled after 150 ns and moved the bias at
+    enable.** The same R and C, with NB on the reference through a switch
+    while EN is low and for 124 to 151 ns after it (a current-starved delay
+    from EN), then on the filter's output through a wide lvt switch (64 um,
+    whose noise otherwise reached NB in full) and a charge-cancelling dummy:
+    after the change-over NB held within 0.06 to 0.12 mV of the reference,
+    after an enable and after a power-up, and NB's part was -100.6 / -98.0 /
+    -98.1 dBc/Hz (9.8 dB under the cell's own at ss). But in the first 50
+    ns NB was 9 to 14 mV off at 20 ns (against about 1.3 mV without the
+    filter), the honest IOFS settling went from 70 to 77 ns to 153 to 162
+    ns, the supply current rose 33 uA (3.917 mA at tt), and the noise
+    bench's operating point failed ("dynamic gmin stepping failed") for most
+    neutral size changes, at one corner or another (dev runs, schematic
+    tailbias, extracted core). Not landed: while vtoi's VP part stays 20 dB
+    above NB's, the filter moves the total estimate by less than 0.1 dB and
+    costs settling at every enable. The circuit and its figures are kept in
+    the design review table.
+84. **vtoi's noise was not cut at its source.** A 1:4 fold with four times
+    the input current brought VP's noise at 1 MHz from 278 to 193 nV/rtHz at
+    tt (-3 dB, dev .noise, schematic); with IOFS from a filtered node, 162
+    (-4.7 dB). The reference chain (D, Rd, IOFS) then set most of it, and
+    that part does not scale with the fold ratio. The aim, VP's part 10 dB
+    under the cell's own, needs about 9.5 nV/rtHz at VP, 29 dB under today;
+    noise from current sources scales only as the square root of the fold
+    ratio times the current. Not landed (it also missed vtoi's current
+    budget at ff, note 80 (a)).
+
+## The model
+
+85. **The first fits were 27 % off.** least_squares's finite-difference step
+    (about 1.5e-8 times max(1, |x|)) is far larger than a capacitance of
+    1e-13 F, so the Jacobian was noise. Fix: every parameter is scaled by its
+    starting value (benches/model.py, fit).
+86. **The EKV diode law alone missed Vsg by 11 mV.** The short-channel diode
+    (L=0.15) loses mobility at the top: a series term r_th I_v brought the
+    largest error to 1.6 to 2.2 mV. Below about 1 uA of I_v (VCTRL under 0.3
+    V) the diode's slope was 110 mV a decade at -40 C and the law missed by
+    up to 69 mV; the loads are off there and the ring runs on its poly, so
+    vtoi's laws are fitted above 1 uA (model bench, all corners).
+87. **The check point missed at ss.** With fit points at 27 C, at -40 and 85
+    C with 1.8 V, and at 1.62 and 1.98 V with 27 C, the model read 3.03 % low
+    at ss (1.62 V and -40 C together, code 1, 0.8 V) against the 3 % row.
+    Fix: fit points at the corner's own supply and temperature (0.6 and 1.0
+    V) and a temperature slope of the supply term: 1.41 %.
+88. **The grid's fast end at ss read 2464 MHz.** The transistors give 2537
+    MHz at ss, 85 C, 1.62 V, 1.2 V (tuning); the supply term's slope,
+    fitted at one temperature, was extrapolated to the hot, low-supply
+    corner. Fix: fit points at the grid's four corners (-40 and 85 C, 1.62
+    and 1.98 V, at 0.4 and 1.2 V), a supply term on the loads' onset (the
+    tails lose headroom at low VDD) and an overdrive exponent a_l for the
+    loads (a CML load swings between triode and saturation): 2534 MHz, and
+    the fit points within -1.8 to +1.5 % at ss (dev refit of the bench's
+    own data).
+89. **Code 7 at ss gave only 9 periods.** The fit transients at 16 ns held 9
+    periods after 8 ns at ss, 0.6 V, code 7 (under 1.25 GHz). Fix: fit and
+    check transients run 20 ns; the trim's probes keep the trim's 16 ns.
+90. **The compiled model and the fit's equations differed by 3e-6.** ngspice's
+    echo prints 6 digits. Fix: `print` with numdgt 12; they agree within
+    1e-6 (the bench fails above 1e-5).
+
+## Plain decks
+
+91. **Duty samples did not match the command bench.** The first duty deck
+    read 49.676 / 50.774 % on sample 1 against 50.537 / 51.724. Cause: the
+    fixture's load was instantiated before the IP, and the mismatch draws
+    follow instance order, so the IP got another draw. Fix: each deck
+    instantiates XDUT before it includes benches/fixture.spice, which says
+    why; every figure of startup, duty, disabled and powerup then matched the
+    command benches to the last printed digit at tt, ss and ff.
+
+## Kvco linearity
+
+92. **The tuning curve is flat at both ends of the control range.** The
+    model bench reads the largest local Kvco over 0.45 to 1.15 V at 2.38 to
+    2.61 times the mean slope and the smallest at 0.02 to 0.12 of it (every
+    corner, over -40 to 85 C and 1.62 to 1.98 V). The fit shows why: the
+    loads' triode device conducts only above Vsg of about 1.1 V at 27 C
+    (about 70 to 80 uA of I_v against 106 to 127 uA at the top), so below
+    about 0.6 V the ring runs on its poly alone, and above about 1.1 V vtoi's
+    clamp holds I_v. Attempts, each a vtoi variant's DC sweeps (tailbias
+    feeding vtoi, the corner's supply and temperature) through the model's
+    fitted core law (dev screen, schematic vtoi, core law fitted on the
+    extracted core; the present vtoi screens at max/mean 1.97 / 2.53 / 1.74
+    and min/mean 0.09 / 0.03 / 0.06 at tt / ss / ff): (a) the floor cap
+    doubled (W 2 to 4), the clamp halved (W 4 to 2) and Rs 42 to 247 um, so
+    that the floor sits at the loads' onset and the branch reaches the
+    clamp at 1.15 V: max/mean 3.25 / 2.55 / 3.15, min/mean 0.13 / 0.07 /
+    0.13; (b) the same with Rs 150 um: 2.79 / 2.22 / 2.74 and 0.07 / 0.06 /
+    0.09; (c) floor cap and clamp both W=3, Rs 120 um: 1.64 / 1.55 / 1.66 and
+    0.25 / 0.05 / 0.21. None reaches 0.5: the loads conduct over only the top
+    third of I_v, so a linear curve needs the loads to conduct from the slow
+    end, which is a change of the drawn core's load against vtoi's diode
+    (and of the swing), or a vtoi current at the slow end that the 0.15 mA
+    budget does not hold. Listed in signoff/pending.
+
+## Noise estimate
+
+93. **The NB part at ss rests on a weak measurement (open).** The noise
+    bench refers NB's noise to IREF through dNB/dIREF at 1 kHz and back to
+    frequency through K_I = df/dIREF from two transients at IREF 19 and 21
+    uA. At ss dNB/dIREF reads 0.07 kOhm against 1.09 and 1.88 kOhm at tt and
+    ff, and K_I comes from a change of 1.4 to 1.9 MHz on 1950 MHz: the NB
+    part read -70.4 dBc/Hz before tailbias's nbf hold and -67.7 after it,
+    with the same 46 nV/rtHz on NB (noise ss, sign-off runs). Not traced;
+    the phase-noise row is a stretch row and gates nothing. The next step is
+    to take df/dNB directly (a transient with NB stepped through the
+    fixture) instead of the ratio of two small differences.
+
