@@ -60,8 +60,9 @@ run's report by `tools/results_table.py "sign-off run 2026-12-25" --source`;
 each line is the row's worst figure, where it was met and where it comes
 from. That run still listed the two rows `bias_nc_settle` and
 `bias_iofs_settle` in `signoff/pending`, which they no longer need (its
-verdict was SIGNOFF FAIL for those two stale lines alone); they are removed,
-so the verdict is SIGNOFF OPEN: what fails stands in `signoff/pending`.
+verdict was SIGNOFF FAIL for those two stale lines alone); with them removed,
+the clean-clone CI run of this tree gave the same figures and SIGNOFF OPEN:
+what fails stands in `signoff/pending`.
 
 Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at
 VCTRL = 0.671 V, supply current 3.78 mA (1.2 V control, code 0, the most).
@@ -359,7 +360,12 @@ benches/startup.sp say why).
 
 The `spec` check took 990 s and the faults 424 s: 1414 s for `signoff run
 signoff/lugsail_ring.toml`. `signoff run signoff/ring_core.toml` takes about
-45 s. CI_LINE
+45 s. The whole `.ci/run` on a clean clone of this tree with an empty HOME took
+1455 s on 2026-12-25 (pip install, the layout, the model's compile, 55 tests
+in 0.9 s, `signoff run signoff/lugsail_ring.toml` with spec 1021 s and the
+faults 397 s, SIGNOFF OPEN, then `signoff run signoff/ring_core.toml`, about 40 s,
+SIGNOFF PASS), inside the 30 minutes CI aims at; its results table is the
+same as the sign-off run's above, figure for figure.
 
 ## What is not here yet
 
