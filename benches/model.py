@@ -38,11 +38,11 @@ Prints (figures):
   slope over the same span, the worst over the grid; kvco_ratio: the
   largest max / min; kvco_mean_mhz_v: the mean slope at the corner's supply
   and temperature;
-- every code: grid_code_lo_mhz / grid_code_hi_mhz are not printed; the
-  whole grid (every code, VCTRL 0 to VDD) is written to model_grid.csv,
-  the transistor points and the model there to model_points.csv, and the
-  parameters to model_params.txt, in $SIGNOFF_DIR (doc/plots.py reads
-  them for the datasheet).
+Files, in $SIGNOFF_DIR (doc/plots.py reads them for the datasheet): the
+whole grid (every code, VCTRL 0 to VDD) in model_grid.csv, the transistor
+points and the model there in model_points.csv, the block simulations'
+data in model_vtoi.csv and model_tran.csv, the parameters in
+model_params.txt.
 Exits non-zero when a simulation or a fit fails.
 """
 import csv

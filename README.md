@@ -112,7 +112,9 @@ Margins of the tightest rows (extracted core): `pushing` 112.9 MHz/V at ss,
 `temp_drift` 7.03 % at ss (0.97 under 8); `model_agreement` 2.11 % at ss
 (0.89 under 3).
 
-The core alone (`signoff run signoff/ring_core.toml`, same day): DRC clean
+The core alone (`signoff run signoff/ring_core.toml` of the drawn-core
+landing, same day; ring_core has not changed since, and the clean-clone CI
+run of this tree passed the same checks with the same area): DRC clean
 in Magic and KLayout, LVS match (90 devices, 13 ports), 456 fF of wiring
 extracted, `core_swing` 0.552 V worst (ff; 0.552 to 0.683 over tt, ss, ff,
 row 0.5 V; the core on a bias fixture of kit devices, codes 0 and 7), the
@@ -340,22 +342,23 @@ What the numbers say:
 
 Seconds from the sign-off run of 2026-12-25 (8 cores, one ngspice thread a
 run, the extracted core in every bench of the IP). Transients are 16 ns
-unless said; the bench logs print their own counts and times where they
-loop. The largest time step is 5 ps (benches/vco.py and
-benches/startup.sp say why).
+unless said. The command benches print their own counts and times (model,
+tuning, carrier); for the others the time is that of the run folder, from
+the netlist signoff writes into it to the last file the run writes. The
+largest time step is 5 ps (benches/vco.py and benches/startup.sp say why).
 
 | bench | runs in `signoff run` | transients a run | s a transient | longest run (s) |
 |---|---|---|---|---|
 | model | 3 corners | 25 to 27 (trim, fit points 20 ns, the check) and 9 DC sweeps, then the compiled model over the grid | about 15 | 419 |
 | tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 13.1 to 13.5 | 365 |
-| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | about 13 | about 250 |
-| startup (deck) | 10 | 2 (40 ns each) | about 29 | about 65 |
-| duty (deck) | 30 mismatch samples at tt | 2 (20 ns each) | about 20 | about 45 |
-| range | 3 | 14 (24 ns each) | about 17 | about 240 |
-| noise | 3 | 5 transients and three .noise runs | | about 60 |
-| powerup, disabled (decks) | 3 each | 1 (40 ns; 20 ns) | about 28; 15 | about 30 |
+| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | 12.9 to 13.2 | 250 |
+| startup (deck) | 10 | 2 (40 ns each) | about 32 | 68 |
+| duty (deck) | 30 mismatch samples at tt | 2 (20 ns each) | about 18 | 42 |
+| range | 3 | 14 (24 ns each) | about 18 | 250 |
+| noise | 3 | 5 transients and three .noise runs | | 64 |
+| powerup, disabled (decks) | 3 each | 1 (40 ns; 20 ns) | 32; 13 | 32; 13 |
 | stability, vtoi_sweep | 3 each | an ac sweep; op and ac | 1 or less | 1 |
-| bias_enable (deck) | 3 | one 400 ns transient | a few | a few |
+| bias_enable (deck) | 3 | one 400 ns transient | 3 | 3 |
 | the planted faults | 2 | startup at 9 corner-temperatures; the model bench at 3 corners | | 424 in all |
 
 The `spec` check took 990 s and the faults 424 s: 1414 s for `signoff run

@@ -112,7 +112,7 @@ Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at VCTRL = 0
 - Supply current: 3.779 mA at tt, 1.8 V, 27 C, VCTRL 1.2 V, code 0 (the most; 3.135 mA at code 7), the mean over whole output periods from 30 to 40 ns after EN (startup, extracted core; row 4.0 mA). VP is still settling then (below): over 50 to 60 ns the IP draws 3.73 mA (a probe of the same transient, doc/failures.md note 81).
 - Disabled (EN low, VCTRL 1.2 V): 7.45 uA worst (ff, 85 C; row 10 uA), outputs at 0.005 % of VDD (disabled, extracted core).
 - Area: the drawn core `ring_core` is 95.05 x 40.17 um = 3818 um2
-  (`ring_core.area_um2` 3817.7, `signoff run signoff/ring_core.toml`), under
+  (`ring_core.area_um2` 3817.7, `signoff run signoff/ring_core.toml` in the clean-clone CI run, 2026-12-25; drawn layout), under
   the 5000 um2 the plan allows. tailbias, vtoi and outbuf are not drawn yet.
 
 ## Enable and start-up
