@@ -64,7 +64,7 @@ repair.
      - CI time
      - low
      - only tuning and carrier trim; startup and duty run untrimmed at codes 0 and 7; every search bounded by count
-     - README timing table and the CI log. The whole ``.ci/run`` on a clean clone with an empty HOME took 1455 s (spec 1021 s, the two faults 397 s, ring_core about 40 s) with the extracted core in every bench of the IP and the model bench at three corners (README timing); before the model 1004 s
+     - README timing table and the CI log. The whole ``.ci/run`` on a clean clone with an empty HOME took 1451 s (spec 1004 s, the two faults 411 s, ring_core about 40 s) with the extracted core in every bench of the IP and the model bench at three corners (README timing); before the model 1004 s
    * - C-1
      - tuning checked only at the easy supply end
      - high

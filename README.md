@@ -364,9 +364,9 @@ largest time step is 5 ps (benches/vco.py and benches/startup.sp say why).
 The `spec` check took 990 s and the faults 424 s: 1414 s for `signoff run
 signoff/lugsail_ring.toml`. `signoff run signoff/ring_core.toml` takes about
 45 s. The whole `.ci/run` on a clean clone of this tree with an empty HOME took
-1455 s on 2026-12-25 (pip install, the layout, the model's compile, 55 tests
-in 0.9 s, `signoff run signoff/lugsail_ring.toml` with spec 1021 s and the
-faults 397 s, SIGNOFF OPEN, then `signoff run signoff/ring_core.toml`, about 40 s,
+1451 s on 2026-12-25 (pip install, the layout, the model's compile, 55 tests
+in 0.8 s, `signoff run signoff/lugsail_ring.toml` with spec 1004 s and the
+faults 411 s, SIGNOFF OPEN, then `signoff run signoff/ring_core.toml`, about 40 s,
 SIGNOFF PASS), inside the 30 minutes CI aims at; its results table is the
 same as the sign-off run's above, figure for figure.
 

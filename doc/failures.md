@@ -608,13 +608,6 @@ BENCH --corner C`.
     echo prints 6 digits. Fix: `print` with numdgt 12; they agree within
     1e-6 (the bench fails above 1e-5).
 
-94. **The first model run found no compiled model.** ngspice answered
-    "Unable to find definition of model lr": the `[spice] osdi` table had
-    not gone into signoff/lugsail_ring.toml (an edit that matched no text;
-    `signoff validate` passes without it), so the run's .spiceinit loaded
-    no OSDI file. Fix: the table written before `[library]`; the bench's
-    own deck and the test load nothing else.
-
 ## Plain decks
 
 91. **Duty samples did not match the command bench.** The first duty deck
@@ -663,3 +656,11 @@ BENCH --corner C`.
     to take df/dNB directly (a transient with NB stepped through the
     fixture) instead of the ratio of two small differences.
 
+## Model, continued
+
+94. **The first model run found no compiled model.** ngspice answered
+    "Unable to find definition of model lr": the `[spice] osdi` table had
+    not gone into signoff/lugsail_ring.toml (an edit that matched no text;
+    `signoff validate` passes without it), so the run's .spiceinit loaded
+    no OSDI file. Fix: the table written before `[library]`; the bench's
+    own deck and the test load nothing else.
