@@ -89,7 +89,7 @@ layout-plot: layout
 # the crossed corners, once, outside CI: each block's shortest bench at each
 # crossing of benches/crossings.toml, one run folder a bench and crossing
 XBENCHES := bias_enable vtoi_sweep stability startup carrier duty
-XCORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
+XCORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high ss_rc_low_hot
 crossings: layout
 	@mkdir -p build
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do \

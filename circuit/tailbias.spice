@@ -31,13 +31,14 @@
 * Everything else copies NB (through nbf): the NC branch and IOFS carry the same
 * temperature slope as the tails, so vtoi's clamp and floor cap rise with it too.
 * NC branch: a copy of the unit (2 units sunk from a PMOS diode, mirrored x2 = 80 uA)
-* into a diode about 0.1 V above P. The x2 PMOS copy's Vsd is VDD - NC, so NC still
-* moves about 54 mV/V with VDD (dev op runs); the pushing rows include it, and a
-* self-cascoded copy that halved it settled too slowly at enable (failure notes).
+* into a wide diode on a resistor (NC 1.07 V at ss -40 C, 1.12 V at ss 85 C, 1.62 V;
+* dev whole-IP transients). The x2 PMOS copy's Vsd is VDD - NC, so NC still moves
+* with VDD (8 mV from 1.62 to 1.71 V at ss 85 C, same runs); the pushing rows
+* include it.
 * Slew: a PMOS boost charges NC at enable until a 1:2 replica of the NC diode
 * draws the 8 uA of a 0.2x mirror copy, then lets go.
-* Enable: NC settles in 1.80 / 2.18 / 1.63 ns and the IOFS current in 1.96 / 2.32 /
-* 1.69 ns at tt / ss / ff (bias_enable, 2 % of the mean over 390 to 400 ns,
+* Enable: NC settles in 2.06 / 2.52 / 1.79 ns and the IOFS current in 1.96 / 2.32 /
+* 1.68 ns at tt / ss / ff (bias_enable, 2 % of the mean over 390 to 400 ns,
 * schematic). What had held them for 10 to 80 ns, and what mends it:
 * - NB's enable bump (the tails' bottoms leaving triode when their cascodes turn
 *   on; 182 / 248 mV*ns over NB's final at tt / ff in the bench, with one ring
@@ -156,22 +157,26 @@ xmpm NC gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=24 as=6.96 ad=6.96 ps=48.58 
 * 0.2x copy: 8 uA pull-up of the boost's sense node (fast enough to hand over
 * within about 0.1 ns)
 xmpc nh1 gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2.4 as=0.696 ad=0.696 ps=5.38 pd=5.38
-* NC diode: W=2.2 (it was 3.2) puts NC about 0.1 V higher: 1.06 to 1.21 V over the
-* corners, temperatures and supplies, with the ring tails' MID at 0.25 to 0.41 V,
-* over the bottom device's Vdsat (dev op runs made before the reference tap above
-* and with 32-unit tails; not rerun since), so the lvt pair's tail node leaves the
-* short cascode saturated at ss -40 C, 1.62 V; L=1 keeps the Vov with a small area;
-* its 1/gm sets the final settling
-xmd  NC NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.2 as=0.638 ad=0.638 ps=4.98 pd=4.98
+* NC diode on a resistor: NC = Vgs(xmd) + I*R(xrnc) sets MID, the ring cascodes'
+* source. A plain L=1 W=2.2 diode rose 0.9 mV/K with the tails' PTAT current, and
+* at ss 85 C, 1.62 V left the cascode too little Vds (carrier: 141.8 MHz/V on the
+* first 20 mV step, row 120); W=8 rises less with temperature and the resistor
+* lifts the level back: MID 0.174 / 0.248 V at ss -40 / 85 C, so the bottom keeps
+* its cold-end Vds (dev whole-IP transients, extracted core). Pushing 91.8 / 111.9
+* MHz/V at ss -40 / 85 C (carrier, sign-off run; doc/failures.md note 96)
+xmd  NC NC ncs VSS sky130_fd_pr__nfet_01v8 L=1 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 2.65 kohm at tt (409 ohm of heads + 471.7 ohm/um * (L + 0.247)): 0.21 V at 80 uA
+xrnc ncs VSS VSS sky130_fd_pr__res_high_po_0p69 l=4.5
 * EN low pulls NC to VSS
 xmpdn NC enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 *
 * --- slew boost ------------------------------------------------------------------
-* sense: 1:2 replica of the NC diode (W=1.1 against 2.2; 40 uA at the final NC)
-* against the 8 uA copy;
+* sense: 1:2 replica of the NC diode and its resistor (W=4 against 8, 5.3 kohm
+* against 2.65; 40 uA at the final NC) against the 8 uA copy;
 * nh1 falls when NC is about 0.15 V below its final value, which leaves for the
 * hand-over delay (0.1 ns at 1 V/ns) and keeps nh1 firmly low once settled
-xmi  nh1 NC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.1 as=0.319 ad=0.319 ps=3.2 pd=3.2
+xmi  nh1 NC nis VSS sky130_fd_pr__nfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrni nis VSS VSS sky130_fd_pr__res_high_po_0p69 l=10.1
 * EN low holds nh1 high (the 8 uA copy is off then)
 xmhp nh1 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * nh = NAND(EN, nh1): low only while enabled and NC below its target

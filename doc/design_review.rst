@@ -2,10 +2,11 @@ Design review table
 ===================
 
 The project's record of each finding of the design review ("lugsail-ring:
-design review of the plan", DR-1 to DR-8, and its second part, "Review of the
-schematic landing", SR-1 to SR-6), of the two cases found after the
-schematic landing (C-1, C-2) and of the three found in the model landing
-(C-3 to C-5): the failing case, its severity, the fix or the reason for
+design review of the plan", DR-1 to DR-8, its second part, "Review of the
+schematic landing", SR-1 to SR-6, and of its third part, "Review of the
+drawn and modelled landing", the findings handled so far, TR-1), of the two
+cases found after the schematic landing (C-1, C-2) and of the three found in
+the model landing (C-3 to C-5): the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it, with what that run showed. Runs are ``signoff run signoff/NAME.toml`` (every corner) or
 ``signoff sim signoff/NAME.toml BENCH --corner C`` (one bench, one corner).
 Each figure says whether it comes from the schematic, the extracted core or
@@ -29,17 +30,17 @@ repair.
      - bias collapses at enable
      - high
      - the IREF pin feeds a reference whose gate node NB never moves with EN; EN acts only through NC (pulled to VSS) and IOFS; NC has its own 40 uA branch with an enable boost
-     - ``startup`` at every corner with the 1 pF IREF fixture; ``bias_enable`` (tailbias and vtoi, EN step, 400 ns run since C-3). Sign-off run: NC settles in 2.18 ns and IOFS in 2.32 ns worst (limits 3 ns; tailbias's held nbf and IOFS switch, doc/failures.md note 81), start-up 2.93 ns worst; VP settles in 252.4 ns worst (ss) against its 4 ns budget: unmet, pending ``bias_vp_settle`` (note 80)
+     - ``startup`` at every corner with the 1 pF IREF fixture; ``bias_enable`` (tailbias and vtoi, EN step, 400 ns run since C-3). Sign-off run: NC settles in 2.52 ns and IOFS in 2.32 ns worst (limits 3 ns; tailbias's held nbf and IOFS switch, doc/failures.md note 81), start-up 3.19 ns worst; VP settles in 252.4 ns worst (ss) against its 4 ns budget: unmet, pending ``bias_vp_settle`` (note 80)
    * - DR-2
      - swing floor and stage gain too low
      - high
      - I*R about 1.1 V at the slow end of tt (28 tail units, 2.0 kOhm loads); pair nfet_01v8_lvt W = 16, gm/ID 11.4 at ff 85 C (sizing gmid table), written beside the pair
-     - ``tuning.ring_swing_vpp`` at every corner. Sign-off run, extracted core: 0.527 Vpp worst (ss) against 0.5; met
+     - ``tuning.ring_swing_vpp`` at every corner. Sign-off run, extracted core: 0.5266 Vpp worst (ss) against 0.5; met
    * - DR-3
      - band steps unequal (the plan's inequality)
      - medium
      - s = Cu/C0 taken at code 0 to 1; the plan's inequality evaluated with measured TR, d and s (README, frequency plan); the tuning rows it guards are judged directly
-     - ``plan`` and ``tuning``, README "Frequency plan, measured". Extracted core: the span meets 1.05 f_ff/f_ss at every corner (1.686 to 1.954 against 1.607); the inequality itself is met at no corner (tt 1.101 against 1.155, ss 1.079 against 1.173, ff 1.100 against 1.138); the tuning rows it guards are met (f_lo_mhz 2338.1 MHz worst at tt, f_hi_mhz 2534.9 MHz worst at ss)
+     - ``plan`` and ``tuning``, README "Frequency plan, measured". Extracted core: the span meets 1.05 f_ff/f_ss at every corner (1.686 to 1.952 against 1.605); the inequality itself is met at no corner (tt 1.096 against 1.155, ss 1.113 against 1.172, ff 1.096 against 1.138); the tuning rows it guards are met (f_lo_mhz 2336.7 MHz worst at tt, f_hi_mhz 2535.5 MHz worst at ss)
    * - DR-4
      - trim off centre
      - medium
@@ -49,7 +50,7 @@ repair.
      - output buffer current short
      - medium
      - outbuf budgeted at 1.6 mA, no biased dummies on stages 1 and 2
-     - ``startup.idd_ma`` at tt, codes 0 and 7, 1.2 V. Sign-off run, extracted core: 3.779 mA at tt, code 0 (limit 4.0 mA; 3.884 before tailbias's nbf hold, read while NC was still 3 % high); met, with 0.22 mA left
+     - ``startup.idd_ma`` at tt, codes 0 and 7, 1.2 V. Sign-off run, extracted core: 3.758 mA at tt, code 0 (limit 4.0 mA); met, with 0.24 mA left
    * - DR-6
      - planted buffer fault would not be caught
      - medium
@@ -59,17 +60,17 @@ repair.
      - start-up has no settled final amplitude
      - medium
      - 40 ns start-up run, EN at 1 ns, final amplitude the mean over the last 10 ns; a run that never holds 90 % prints 40
-     - tests/test_measure.py (truncated and still-growing waveforms) and ``startup`` at every corner. The tests pass; start-up 2.93 ns worst (limit 20 ns)
+     - tests/test_measure.py (truncated and still-growing waveforms) and ``startup`` at every corner. The tests pass; start-up 3.19 ns worst (limit 20 ns)
    * - DR-8
      - CI time
      - low
      - only tuning and carrier trim; startup and duty run untrimmed at codes 0 and 7; every search bounded by count
-     - README timing table and the CI log. The whole ``.ci/run`` on a clean clone with an empty HOME took 1451 s (spec 1004 s, the two faults 411 s, ring_core about 40 s) with the extracted core in every bench of the IP and the model bench at three corners (README timing); before the model 1004 s
+     - README timing table and the CI log. The sign-off run took 46 minutes on a machine about twice as slow as the one whose whole ``.ci/run`` took 1451 s the day before (the unchanged faults: 827 s against 411 s), over the 30 minutes aimed at; open
    * - C-1
      - tuning checked only at the easy supply end
      - high
      - tuning holds the 1.8 V, 27 C trim and runs both control ends at 1.62 and 1.98 V at every corner and temperature; f_lo_mhz and f_hi_mhz are the worst over all of them
-     - ``tuning`` at tt, ss, ff. Sign-off run, extracted core: f_lo_mhz 2338.1 MHz worst (tt, limit 2380), f_hi_mhz 2534.9 MHz worst (ss, limit 2500), over both supplies at every corner and temperature; met
+     - ``tuning`` at tt, ss, ff. Sign-off run, extracted core: f_lo_mhz 2336.7 MHz worst (tt, limit 2380), f_hi_mhz 2535.5 MHz worst (ss, limit 2500), over both supplies at every corner and temperature; met
    * - C-2
      - start-up passes when the VCO never starts
      - high
@@ -79,17 +80,17 @@ repair.
      - extraction pushes the slow corner off the top of its band
      - high
      - the fixed node MIM shrank from 4.2 to 2.5 um a side (12.5 fF) to make room for the drawn wiring (17 to 18 fF a node); the bank units grew to 2.5 x 2.5, 2.5 x 5.0 and 5.0 x 5.0 um against it
-     - ``tuning`` and ``plan`` at every corner on the extracted core. Trims tt code 2, ss code 1, ff code 5 (a code to spare at both ends); f_hi_mhz 2534.9 MHz worst (ss) against 2500; span 1.816, 1.954, 1.686 against 1.607 (sign-off run and ``make plan``); fixed
+     - ``tuning`` and ``plan`` at every corner on the extracted core. Trims tt code 2, ss code 1, ff code 5 (a code to spare at both ends); f_hi_mhz 2535.5 MHz worst (ss) against 2500; span 1.816, 1.952, 1.686 against 1.605 (sign-off run and ``make plan``); fixed
    * - SR-2
      - the pair's isolated p-well loads the tail node
      - high
      - each tail is a port of ring_core (T1 to T3) and lugsail_ring puts the drawn well's junction on it (28.9 um2, 21.7 um a cell, circuit/pwell_junction.spice: a capacitor with the kit pw2dn formula, because the kit diode stops the transient); the body stays on the tail
-     - ``carrier`` at every corner and temperature on the extracted core with the junction: pushing 112.9 MHz/V worst (ss, 85 C) against 120; the body stays on the tail (on VSS the review's trial run read 130.1 at ss -40 C); ``signoff run signoff/ring_core.toml`` LVS matches with T1 to T3 as ports; met, margin 7.1 MHz/V
+     - ``carrier`` at every corner and temperature on the extracted core with the junction: pushing 111.85 MHz/V worst (ss, 85 C, 20 mV steps since TR-1) against 120; the body stays on the tail (on VSS the review's trial run read 130.1 at ss -40 C); ``signoff run signoff/ring_core.toml`` LVS matches with T1 to T3 as ports; met, margin 7.1 MHz/V
    * - SR-3
      - phase noise is set by the bias lines
      - medium
      - attempted, not landed. NB: a plain RC filter (2.7 MOhm, 10.8 pF) held the tails' enable charge (9 mV) for 30 us; a switched filter (NB on the reference for 150 ns after EN, then on the filter through a wide lvt switch and a dummy) held NB within 0.12 mV after its change-over and put NB's part 9.8 to 13 dB under the cell's own, but left NB 9 to 14 mV off 20 ns after EN, slowed IOFS and made the noise bench's operating point fragile, while VP's part stays 20 dB above NB's, so the total moved by under 0.1 dB (doc/failures.md notes 82, 83). VP: a 1:4 fold cut VP's noise by 3 to 4.7 dB and broke vtoi's current budget; the 10 dB aim needs 29 dB (note 84). The noise bench now prints each part as a figure
-     - ``noise`` at every corner prints ``pn_cell_dbc_hz``, ``pn_vp_dbc_hz``, ``pn_nb_dbc_hz`` and the local Kvco. Sign-off run (estimate, extracted loads): cell / VP / NB parts -87.30 / -67.86 / -72.35 (tt), -88.19 / -68.37 / -67.73 (ss; NB part on a weak measurement, doc/failures.md note 93), -85.78 / -66.44 / -71.27 (ff) dBc/Hz; total -65.01 dBc/Hz worst against the -90 stretch row; open
+     - ``noise`` at every corner prints ``pn_cell_dbc_hz``, ``pn_vp_dbc_hz``, ``pn_nb_dbc_hz`` and the local Kvco. Sign-off run (estimate, extracted loads): cell / VP / NB parts -87.22 / -67.76 / -72.01 (tt), -88.18 / -68.33 / -67.07 (ss; NB part on a weak measurement, doc/failures.md note 93), -85.63 / -66.31 / -71.17 (ff) dBc/Hz; total -64.63 dBc/Hz worst against the -90 stretch row; open
    * - SR-4
      - the output figures can pass a broken buffer
      - high
@@ -99,7 +100,7 @@ repair.
      - the slow-corner duty cycle has no room for mismatch or passives
      - medium
      - the converter's self-biased and second stages in low-Vt devices of one ratio, so the trip point sits near VDD/2 at ss (doc/failures.md, slow-corner duty cycle)
-     - ``tuning`` at ss: duty 49.62 to 51.81 % (sign-off run, extracted core; the landing read 45.90 %); 30 mismatch samples at ss, codes 0 and 7, 0.8 V, once outside CI: 47.24 to 52.88 % (sigma 0.87 and 0.60 points); the crossings (doc/crossings.md): duty 48.24 to 52.18 % at ss with low passives; fixed
+     - ``tuning`` at ss: duty 49.61 to 51.66 % (sign-off run, extracted core; the landing read 45.90 %); 30 mismatch samples at ss, codes 0 and 7, 0.8 V, once outside CI: 47.24 to 52.88 % (sigma 0.87 and 0.60 points); the crossings (doc/crossings.md): duty 48.24 to 52.18 % at ss with low passives; fixed
    * - SR-6
      - small repairs
      - low
@@ -109,7 +110,7 @@ repair.
      - the enable bench took a moving value as final
      - high
      - ``bias_enable`` ran 24 ns and took 23 to 24 ns as final while NC, IOFS and VP still moved (NC read 1.7 to 2.2 ns against an honest 2.0 to 22.1, IOFS 2.0 to 2.7 against 70 to 77, VP 17 to 22 against 43 to 255); it now runs 400 ns, takes 390 to 400 ns as final and reads 400 (a fail) when that final still moves by 0.2 % (doc/failures.md note 79); NC and IOFS then fixed in tailbias (note 81)
-     - ``bias_enable`` at every corner and at the four crossings. Sign-off run: NC 2.18 ns, IOFS 2.32 ns, VP 252.4 ns worst; crossings (doc/crossings.md): IOFS 27.7 and 6.45 ns at ss_hv_cold and ff_lv_hot, pending; VP pending everywhere
+     - ``bias_enable`` at every corner and at the four crossings. Sign-off run: NC 2.52 ns, IOFS 2.32 ns, VP 252.4 ns worst; crossings (doc/crossings.md): IOFS 27.7 and 6.45 ns at ss_hv_cold and ff_lv_hot, pending; VP pending everywhere
    * - C-4
      - the NB filter's premise: NB moves at enable
      - medium
@@ -119,4 +120,9 @@ repair.
      - the tuning curve is flat at both ends
      - medium
      - the model shows the loads' triode device conducting only above Vsg of about 1.1 V (the top third of I_v), so f is flat below about 0.6 V and, with vtoi's clamp, above about 1.1 V; three vtoi variants screened through the model's fitted core law kept the smallest local Kvco under 0.25 of the mean (doc/failures.md note 92); a linear curve needs the loads to conduct from the slow end, a change of the drawn core's load against vtoi's diode
-     - the model bench's ``kvco_max_over_mean`` and ``kvco_min_over_mean`` (rows ``kvco_linearity_high`` and ``_low``, factor 2 of the mean). Sign-off run (model): largest local Kvco 2.38 to 2.61 times the mean, smallest 0.020 to 0.118 of it (every corner, over the grid); unmet, pending
+     - the model bench's ``kvco_max_over_mean`` and ``kvco_min_over_mean`` (rows ``kvco_linearity_high`` and ``_low``, factor 2 of the mean). Sign-off run (model): largest local Kvco 2.38 to 2.59 times the mean, smallest 0.023 to 0.120 of it (every corner, over the grid); unmet, pending
+   * - TR-1
+     - steeper slope hidden at 1.62 V
+     - high
+     - 20 mV supply steps, second-window check; wider NC diode on a resistor keeps the hot cascode's Vds
+     - ``carrier``, every corner: 111.85 MHz/V worst (ss, 85 C), limit 120; met

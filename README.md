@@ -47,7 +47,7 @@ stand-in for the pair's well junction (see "The drawn core").
 ## Results
 
 Every figure below comes from the sign-off run `signoff run
-signoff/lugsail_ring.toml` made on this tree on 2026-12-25 (ngspice-45,
+signoff/lugsail_ring.toml` made on this tree on 2026-12-26 (ngspice-45,
 sky130A; corners tt 1.80 V 27 C, ss 1.62 V -40 C with res and cap high, ff
 1.98 V 85 C with res and cap low, each bench at -40, 27 and 85 C where its row
 asks). In that run every bench of the whole IP (tuning, carrier, startup,
@@ -56,61 +56,58 @@ duty, range, noise, powerup, disabled, model) simulates the **extracted**
 beside it and the schematic tailbias, vtoi and outbuf; bias_enable,
 vtoi_sweep and stability hold no ring_core and are schematic only; the model
 rows are the model's, fitted at each corner. The table is printed from that
-run's report by `tools/results_table.py "sign-off run 2026-12-25" --source`;
+run's report by `tools/results_table.py "sign-off run 2026-12-26" --source`;
 each line is the row's worst figure, where it was met and where it comes
-from. That run still listed the two rows `bias_nc_settle` and
-`bias_iofs_settle` in `signoff/pending`, which they no longer need (its
-verdict was SIGNOFF FAIL for those two stale lines alone); with them removed,
-the clean-clone CI run of this tree gave the same figures and SIGNOFF OPEN:
-what fails stands in `signoff/pending`.
+from. The run's verdict was SIGNOFF OPEN: what fails stands in
+`signoff/pending`.
 
 Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at
-VCTRL = 0.671 V, supply current 3.78 mA (1.2 V control, code 0, the most).
+VCTRL = 0.677 V, supply current 3.76 mA (1.2 V control, code 0, the most).
 The trim picks code 1 at ss and code 5 at ff.
 
-| row | result | worst figure, limit, corner (sign-off run 2026-12-25) | from |
+| row | result | worst figure, limit, corner (sign-off run 2026-12-26) | from |
 |---|---|---|---|
-| `main_typical` | pass | 0.6705 V (at least 0.4, at most 1.2) at tt | extracted core |
-| `main_corners` | pass | 0.6547 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.6547 to 0.8894 | extracted core |
-| `tuning_low` | pass | 2338.08 MHz (at most 2380) at tt; 3 values from 2177.2 to 2338.1 | extracted core |
-| `tuning_high` | pass | 2534.86 MHz (at least 2500) at ss; 3 values from 2534.9 to 2675.7 | extracted core |
-| `pushing` | pass | 112.91 MHz/V (at most 120) at ss temp=85; 9 values from 8.76 to 112.91 | extracted core |
-| `temp_drift` | pass | 7.029 % (at most 8) at ss; 3 values from 2.254 to 7.029 | extracted core |
-| `ring_swing` | pass | 0.5273 V (at least 0.5) at ss; 3 values from 0.5273 to 0.5369 | extracted core |
-| `out_low` | pass | -0.647 % (at most 10) at ss; 3 values from -1.209 to -0.647 | extracted core |
-| `out_high` | pass | 99.157 % (at least 90) at ss; 3 values from 99.157 to 102.84 | extracted core |
-| `duty_low` | pass | 49.616 % (at least 45) at ss; 3 values from 49.616 to 50.703 | extracted core |
-| `duty_high` | pass | 51.805 % (at most 55) at ss; 3 values from 51.303 to 51.805 | extracted core |
-| `duty_mismatch_low` | pass | 47.457 % (at least 45) at tt sample 18; 30 values from 47.457 to 50.949 | extracted core |
-| `duty_mismatch_high` | pass | 52.06 % (at most 55) at tt sample 8; 30 values from 50.193 to 52.06 | extracted core |
-| `startup` | pass | 2.933 ns (at most 20) at ss temp=-40; 18 values from 1.286 to 2.933 | extracted core |
-| `supply_current` | pass | 3.7788 mA (at most 4) at tt; 2 values from 3.1346 to 3.7788 | extracted core |
-| `buffer_stability` | pass | 0.07761 dB (at most 1) at tt; 3 values from 0.07034 to 0.07761 | schematic |
-| `model_agreement` | pass | 2.112 % (at most 3) at ss; 3 values from 0.171 to 2.112 | model against extracted core |
-| `bias_nc_settle` | pass | 2.17705 ns (at most 3) at ss; 3 values from 1.6322 to 2.177 | schematic |
-| `bias_iofs_settle` | pass | 2.31928 ns (at most 3) at ss; 3 values from 1.6862 to 2.3193 | schematic |
-| `bias_vp_settle` | fail | 252.414 ns (at most 4) at ss; 3 values from 44.356 to 252.41, 3 outside | schematic |
+| `main_typical` | pass | 0.677 V (at least 0.4, at most 1.2) at tt | extracted core |
+| `main_corners` | pass | 0.6581 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.6581 to 0.8893 | extracted core |
+| `tuning_low` | pass | 2336.65 MHz (at most 2380) at tt; 3 values from 2178.1 to 2336.7 | extracted core |
+| `tuning_high` | pass | 2535.51 MHz (at least 2500) at ss; 3 values from 2535.5 to 2672.4 | extracted core |
+| `pushing` | pass | 111.85 MHz/V (at most 120) at ss temp=85; 9 values from 20.61 to 111.85 | extracted core |
+| `temp_drift` | pass | 5.436 % (at most 8) at ss; 3 values from 2.496 to 5.436 | extracted core |
+| `ring_swing` | pass | 0.5266 V (at least 0.5) at ss; 3 values from 0.5266 to 0.5336 | extracted core |
+| `out_low` | pass | -0.671 % (at most 10) at ss; 3 values from -1.208 to -0.671 | extracted core |
+| `out_high` | pass | 99.161 % (at least 90) at ss; 3 values from 99.161 to 102.83 | extracted core |
+| `duty_low` | pass | 49.613 % (at least 45) at ss; 3 values from 49.613 to 50.562 | extracted core |
+| `duty_high` | pass | 51.664 % (at most 55) at ss; 3 values from 51.229 to 51.664 | extracted core |
+| `duty_mismatch_low` | pass | 48.81 % (at least 45) at tt sample 4; 30 values from 48.81 to 50.723 | extracted core |
+| `duty_mismatch_high` | pass | 51.928 % (at most 55) at tt sample 9; 30 values from 50.181 to 51.928 | extracted core |
+| `startup` | pass | 3.191 ns (at most 20) at ss temp=-40; 18 values from 1.353 to 3.191 | extracted core |
+| `supply_current` | pass | 3.7578 mA (at most 4) at tt; 2 values from 3.1165 to 3.7578 | extracted core |
+| `buffer_stability` | pass | 0.0777 dB (at most 1) at tt; 3 values from 0.07035 to 0.0777 | schematic |
+| `model_agreement` | pass | 2.02 % (at most 3) at ss; 3 values from 0.084 to 2.02 | model against extracted core |
+| `bias_nc_settle` | pass | 2.52076 ns (at most 3) at ss; 3 values from 1.7879 to 2.5208 | schematic |
+| `bias_iofs_settle` | pass | 2.31867 ns (at most 3) at ss; 3 values from 1.6845 to 2.3187 | schematic |
+| `bias_vp_settle` | fail | 252.413 ns (at most 4) at ss; 3 values from 44.39 to 252.41, 3 outside | schematic |
 | `vtoi_bandwidth` | pass | 53.0779 MHz (at least 50) at ss; 3 values from 53.078 to 62.109 | schematic |
 | `control_range_oscillates` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core |
 | `control_range_monotonic` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core |
-| `powerup_enable_tied` | pass | 5.223 ns (at most 20) at ss; 3 values from 4.024 to 5.223 | extracted core |
+| `powerup_enable_tied` | pass | 5.523 ns (at most 20) at ss; 3 values from 3.878 to 5.523 | extracted core |
 | `disabled_current` | pass | 7.452 uA (at most 10) at ff; 3 values from 2.75 to 7.452 | extracted core |
 | `disabled_outputs_low` | pass | 0.005 % (at most 10) at ff; 3 values from 0 to 0.005 | extracted core |
-| `model_grid_tuning_low` | pass | 2358.29 MHz (at most 2380) at tt; 3 values from 2182 to 2358.3 | model |
-| `model_grid_tuning_high` | pass | 2531.68 MHz (at least 2500) at ss; 3 values from 2531.7 to 2661.8 | model |
-| `kvco_linearity_high` | fail | 2.607 (at most 2) at ss; 3 values from 2.378 to 2.607, 3 outside | model |
-| `kvco_linearity_low` | fail | 0.02 (at least 0.5) at ss; 3 values from 0.02 to 0.118, 3 outside | model |
-| `pushing_stretch` (stretch) | printed | 112.91 MHz/V (at most 50) at ss temp=85; 9 values from 8.76 to 112.91, 6 outside | extracted core |
-| `phase_noise` (stretch) | printed | -65.01 dBc/Hz (at most -90) at ss; 3 values from -66.5 to -65.01, 3 outside | estimate (.noise on the delay cell, extracted loads) |
+| `model_grid_tuning_low` | pass | 2354.82 MHz (at most 2380) at tt; 3 values from 2182.7 to 2354.8 | model |
+| `model_grid_tuning_high` | pass | 2532.2 MHz (at least 2500) at ss; 3 values from 2532.2 to 2659.7 | model |
+| `kvco_linearity_high` | fail | 2.591 (at most 2) at ss; 3 values from 2.382 to 2.591, 3 outside | model |
+| `kvco_linearity_low` | fail | 0.023 (at least 0.5) at ss; 3 values from 0.023 to 0.12, 3 outside | model |
+| `pushing_stretch` (stretch) | printed | 111.85 MHz/V (at most 50) at ss temp=85; 9 values from 20.61 to 111.85, 6 outside | extracted core |
+| `phase_noise` (stretch) | printed | -64.63 dBc/Hz (at most -90) at ss; 3 values from -66.34 to -64.63, 3 outside | estimate (.noise on the delay cell, extracted loads) |
 | fault `outbuf_selfbias_to_vss` | pass | caught by spec:startup: 40 ns (at most 20) at tt temp=-40; 9 values from 40 to 40, 9 outside | extracted core |
-| fault `vtoi_clamp_quarter_width` | pass | caught by spec:model_grid_tuning_high: 2317.64 MHz (at least 2500) at tt; 3 values from 2317.6 to 2475.9, 3 outside | model |
+| fault `vtoi_clamp_quarter_width` | pass | caught by spec:model_grid_tuning_high: 2307.23 MHz (at least 2500) at tt; 3 values from 2307.2 to 2465.9, 3 outside | model |
 
-Margins of the tightest rows (extracted core): `pushing` 112.9 MHz/V at ss,
-85 C (7.1 under 120); `supply_current` 3.779 mA (0.22 under 4.0);
-`ring_swing` 0.527 V at ss (0.027 over 0.5); `tuning_high` 2534.9 MHz at ss
-(34.9 over 2500); `tuning_low` 2338.1 MHz at tt (41.9 under 2380);
-`temp_drift` 7.03 % at ss (0.97 under 8); `model_agreement` 2.11 % at ss
-(0.89 under 3).
+Margins of the tightest rows (extracted core): `pushing` 111.9 MHz/V at ss,
+85 C, on the step from 1.62 to 1.64 V (8.1 under 120); `supply_current`
+3.758 mA (0.24 under 4.0); `ring_swing` 0.527 V at ss (0.027 over 0.5);
+`tuning_high` 2535.5 MHz at ss (35.5 over 2500); `tuning_low` 2336.7 MHz at
+tt (43.3 under 2380); `bias_nc_settle` 2.52 ns at ss (0.48 under 3);
+`model_agreement` 2.02 % at ss (0.98 under 3).
 
 The core alone (`signoff run signoff/ring_core.toml` of the drawn-core
 landing, same day; ring_core has not changed since, and the clean-clone CI
@@ -129,7 +126,7 @@ periodic-noise analysis.
 Tuning curves at the corners' own supply and temperature, every band code,
 VCTRL 0 to VDD: the model's lines (the model bench of the sign-off run) over
 the transistors' points (extracted core, `make curves`, 72 transients a
-corner, 2026-12-25); plotted by `make plots` (doc/plots.py). The curve is
+corner, 2026-12-26); plotted by `make plots` (doc/plots.py). The curve is
 flat below about 0.6 V, where the loads' triode device is still off, and
 above about 1.1 V, where vtoi's clamp holds I_v; the specification's
 control range and the 2.38 to 2.50 GHz window are shaded. Below about 0.3 V
@@ -175,9 +172,12 @@ more than 1 uA (doc/failures.md, note 86).
   overlap between the well and the deep n-well is left in the extracted
   netlist as well, so the extracted runs carry that part twice.
 - Body tie: the pair keeps its body on its tail. With the junction in place,
-  pushing is at most 112.9 MHz/V over every corner and temperature
-  (carrier, extracted core) against 120; on VSS the review's trial run read
-  130.1 MHz/V at ss, -40 C.
+  pushing is at most 111.9 MHz/V over every corner and temperature
+  (carrier, 20 mV steps from 1.62 V, extracted core) against 120; on VSS the
+  review's trial run read 130.1 MHz/V at ss, -40 C. The junction is the
+  largest part of the tail node's capacitance, and that capacitance is what
+  makes the tails' cascode push at 1.62 V when it runs short of Vds
+  (doc/failures.md note 96).
 
 ## Sign-off
 
@@ -241,7 +241,7 @@ factor of 2). The planted fault `tests/faults/vtoi_clamp_quarter_width.patch`
 (vtoi's clamp drawn at a quarter of its width) must move the grid's fast
 end out of its row.
 
-Model figures (the model bench of the sign-off run, 2026-12-25; the check
+Model figures (the model bench of the sign-off run, 2026-12-26; the check
 point is 0.8 V, the trimmed band, the corner's own supply and temperature;
 the grid figures hold the band at its 27 C, 1.8 V trim over -40 to 85 C and
 1.62 to 1.98 V; Kvco figures over 0.45 to 1.15 V, the worst over the grid;
@@ -249,13 +249,13 @@ the mean Kvco at the corner's supply and temperature):
 
 | corner | band | f transistors (MHz) | f model (MHz) | `error_pct` (<= 3) | largest fit residual (%) | grid f(0.4 V) max (<= 2380) | grid f(1.2 V) min (>= 2500) | Kvco mean (MHz/V) | max / mean (<= 2) | min / mean (>= 0.5) | max / min |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 2586.17 | 2573.10 | 0.505 | 1.34 | 2358.3 | 2661.8 | 606.5 | 2.522 | 0.118 | 20.7 |
-| ss | 1 | 2413.94 | 2362.95 | 2.112 | 1.79 | 2182.0 | 2531.7 | 641.5 | 2.607 | 0.020 | 128.1 |
-| ff | 5 | 2544.33 | 2548.69 | 0.171 | 1.11 | 2314.3 | 2636.2 | 526.7 | 2.378 | 0.082 | 27.8 |
+| tt | 2 | 2582.49 | 2567.37 | 0.585 | 1.37 | 2354.8 | 2659.7 | 613.0 | 2.542 | 0.120 | 20.6 |
+| ss | 1 | 2413.59 | 2364.83 | 2.020 | 1.81 | 2182.7 | 2532.2 | 643.3 | 2.591 | 0.023 | 113.5 |
+| ff | 5 | 2539.72 | 2541.85 | 0.084 | 1.08 | 2309.8 | 2632.2 | 539.7 | 2.382 | 0.082 | 28.1 |
 
 The model's planted fault (vtoi's clamp at a quarter of its width) drops
-the refitted model's grid fast end to 2317.6 to 2475.9 MHz over the three
-corners (2317.6 at tt) against 2500: caught at every corner (sign-off run).
+the refitted model's grid fast end to 2307.2 to 2465.9 MHz over the three
+corners (2307.2 at tt) against 2500: caught at every corner (sign-off run).
 
 ## Commands
 
@@ -307,7 +307,7 @@ step of the bank (code 0 to 1):
     span = f(code 0) / f(code 7)  >=  1.05 f_ff / f_ss at one code, 27 C
 
 Measured on the extracted core: f at code 4, span and s by the `plan` bench
-(`make plan` on this tree, 2026-12-25: 27 C, 1.8 V, VCTRL 0.8 V, untrimmed);
+(`make plan` on this tree, 2026-12-26: 27 C, 1.8 V, VCTRL 0.8 V, untrimmed);
 TR, d and pushing from the sign-off run's `tuning` and `carrier` benches (TR
 the worst over temperature and supply at the trimmed code; d at each end at
 the corner's supply). The table is printed by `tools/plan_table.py` from
@@ -316,59 +316,61 @@ those logs.
 
 | corner | f code 4 (MHz) | span | s (%) | TR worst (%) | d at 0.4 V (%) | d at 1.2 V (%) | pushing (MHz/V) | (1+TR)(1-d)/(1+d) | (2.50/2.38)(1+s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2176.3 | 1.816 | 9.9 | 17.6 | 3.3 | 2.7 | 73 | 1.101 | 1.155 |
-| ss | 1791.5 | 1.954 | 11.6 | 22.1 | 6.1 | 3.9 | 113 | 1.079 | 1.173 |
-| ff | 2742.0 | 1.686 | 8.4 | 15.6 | 2.5 | 1.4 | 32 | 1.100 | 1.138 |
+| tt | 2173.1 | 1.816 | 10.0 | 17.7 | 3.5 | 2.8 | 88 | 1.096 | 1.155 |
+| ss | 1790.5 | 1.952 | 11.6 | 22.0 | 4.6 | 3.8 | 112 | 1.113 | 1.172 |
+| ff | 2736.8 | 1.686 | 8.4 | 15.8 | 2.7 | 1.4 | 44 | 1.096 | 1.138 |
 
 What the numbers say:
-- The span meets 1.05 f_ff/f_ss = 1.607 at every corner (1.686 at ff, the
+- The span meets 1.05 f_ff/f_ss = 1.605 at every corner (1.686 at ff, the
   least), and the trim lands inside the bank with a code to spare at both
   ends: tt code 2, ss code 1, ff code 5.
-- The inequality is not met at any corner (tt 1.101 against 1.155, ss 1.079
-  against 1.173, ff 1.100 against 1.138). The tuning rows are met all the
-  same (f_lo_mhz worst 2338.1 MHz at tt, f_hi_mhz worst 2534.9 MHz at ss),
+- The inequality is not met at any corner (tt 1.096 against 1.155, ss 1.113
+  against 1.172, ff 1.096 against 1.138). The tuning rows are met all the
+  same (f_lo_mhz worst 2336.7 MHz at tt, f_hi_mhz worst 2535.5 MHz at ss),
   because the inequality charges d both ways at both ends, while the
   measured drift moves both ends the same way and the trim centres the band
   on it.
 - Chosen from it: C0 = a fixed 2.5 x 2.5 um MIM (12.5 fF) a node plus the
   drawn wiring (17.0 to 17.7 fF), the pair, load and switch capacitance; Cu
   = one 2.5 x 2.5 um MIM (12.5 fF) a bit unit, bits 1:2:4 (band_bank); s =
-  Cu/C0 = 9.9 % at tt, 11.6 % at ss, 8.4 % at ff. Kvco 544 MHz/V at tt (484
-  at ff, 635 at ss: the mean slope from 0.4 to 1.2 V at 27 C, `tuning`
+  Cu/C0 = 10.0 % at tt, 11.6 % at ss, 8.4 % at ff. Kvco 551 MHz/V at tt (492
+  at ff, 632 at ss: the mean slope from 0.4 to 1.2 V at 27 C, `tuning`
   kvco_mhz_v, sign-off run), above the specification's 450 MHz/V
   first guess, as the plan expected.
 
 ## Timing
 
-Seconds from the sign-off run of 2026-12-25 (8 cores, one ngspice thread a
+Seconds from the sign-off run of 2026-12-26 (8 cores, one ngspice thread a
 run, the extracted core in every bench of the IP). Transients are 16 ns
 unless said. The command benches print their own counts and times (model,
 tuning, carrier); for the others the time is that of the run folder, from
 the netlist signoff writes into it to the last file the run writes. The
 largest time step is 5 ps (benches/vco.py and benches/startup.sp say why).
+This machine runs these benches about twice as slowly as the one that made
+the run of 2026-12-25: the planted faults, whose benches did not change,
+took 827 s here against 424 s there.
 
 | bench | runs in `signoff run` | transients a run | s a transient | longest run (s) |
 |---|---|---|---|---|
-| model | 3 corners | 25 to 27 (trim, fit points 20 ns, the check) and 9 DC sweeps, then the compiled model over the grid | about 15 | 419 |
-| tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 13.1 to 13.5 | 365 |
-| carrier | 10 (9 corner-temperatures and tt alone) | 14 to 19 (trim, search of at most 8, 5 supplies) | 12.9 to 13.2 | 250 |
-| startup (deck) | 10 | 2 (40 ns each) | about 32 | 68 |
-| duty (deck) | 30 mismatch samples at tt | 2 (20 ns each) | about 18 | 42 |
-| range | 3 | 14 (24 ns each) | about 18 | 250 |
-| noise | 3 | 5 transients and three .noise runs | | 64 |
-| powerup, disabled (decks) | 3 each | 1 (40 ns; 20 ns) | 32; 13 | 32; 13 |
+| model | 3 corners | 25 to 27 (trim, fit points 20 ns, the check) and 9 DC sweeps, then the compiled model over the grid | about 30 | 842 |
+| tuning | 3 corners | 21 to 27 (trim, then 3 temperatures x 3 controls at the corner's supply, ends at 1.62 and 1.98 V) | 25.3 to 25.8 | 691 |
+| carrier | 10 (9 corner-temperatures and tt alone) | 17 to 23 (trim; search of at most 8 and 9 supply points at 12 ns, two of them 18 ns) | 19.5 to 23.8 | 485 |
+| startup (deck) | 10 | 2 (40 ns each) | about 65 | 139 |
+| duty (deck) | 30 mismatch samples at tt | 2 (20 ns each) | about 35 | 73 |
+| range | 3 | 14 (24 ns each) | about 36 | 510 |
+| noise | 3 | 5 transients and three .noise runs | | 132 |
+| powerup, disabled (decks) | 3 each | 1 (40 ns; 20 ns) | 57; 33 | 57; 33 |
 | stability, vtoi_sweep | 3 each | an ac sweep; op and ac | 1 or less | 1 |
-| bias_enable (deck) | 3 | one 400 ns transient | 3 | 3 |
-| the planted faults | 2 | startup at 9 corner-temperatures; the model bench at 3 corners | | 424 in all |
+| bias_enable (deck) | 3 | one 400 ns transient | 5 | 5 |
+| the planted faults | 2 | startup at 9 corner-temperatures; the model bench at 3 corners | | 827 in all |
 
-The `spec` check took 990 s and the faults 424 s: 1414 s for `signoff run
-signoff/lugsail_ring.toml`. `signoff run signoff/ring_core.toml` takes about
-45 s. The whole `.ci/run` on a clean clone of this tree with an empty HOME took
-1451 s on 2026-12-25 (pip install, the layout, the model's compile, 55 tests
-in 0.8 s, `signoff run signoff/lugsail_ring.toml` with spec 1004 s and the
-faults 411 s, SIGNOFF OPEN, then `signoff run signoff/ring_core.toml`, about 40 s,
-SIGNOFF PASS), inside the 30 minutes CI aims at; its results table is the
-same as the sign-off run's above, figure for figure.
+The `spec` check took 1943 s and the faults 827 s: 46 minutes for `signoff
+run signoff/lugsail_ring.toml`, and 283 minutes of CPU (`time`'s user
+figure), on this machine: over the 30 minutes CI aims at. The carrier
+bench's finer supply steps add three to four transients a run, and its own
+transients run 12 ns in place of 16 (17 to 23 transients, longest run 485 s
+here; 14 to 19, longest 250 s, on the run of 2026-12-25).
+`signoff run signoff/ring_core.toml` takes about a minute.
 
 ## What is not here yet
 
@@ -379,10 +381,15 @@ same as the sign-off run's above, figure for figure.
   the loads conduct only over the top third of vtoi's current.
 - The quiet tuning path (design review SR-3): both filters of NB and the
   lower-noise vtoi were tried and not landed (notes 82 to 84); the
-  phase-noise estimate stays set by the bias lines (-65.0 dBc/Hz worst,
+  phase-noise estimate stays set by the bias lines (-64.6 dBc/Hz worst,
   stretch row).
 - Layout of the bias blocks and the buffer: only `ring_core` is drawn; the
   wires between the blocks are estimated in `circuit/lugsail_ring.spice`.
+  The locked limits files of the drawn tailbias, vtoi, outbuf and whole IP
+  (`signoff/*.limits.toml`) are copied in; their configurations come with
+  their layouts.
+- CI time: the sign-off run takes 46 minutes on this machine (Timing),
+  over the 30 minutes aimed at.
 - Logic: none is needed (EN and B2..B0 drive transistor switches directly; the
   trim is a bench procedure), so no logic configuration, reset test or
   OpenROAD flow applies.

@@ -63,53 +63,60 @@ no logic configuration, reset test or digital flow applies.
 Every row of the sign-off configuration, with its worst figure over the three
 corners (tt 1.80 V 27 C; ss 1.62 V -40 C, res and cap high; ff 1.98 V 85 C,
 res and cap low; and -40, 27 and 85 C at each where the row asks), from the
-sign-off run of 2026-12-25 on this tree. The table is printed by
-`python3 tools/results_table.py "sign-off run 2026-12-25" --source` from that
+sign-off run of 2026-12-26 on this tree. The table is printed by
+`python3 tools/results_table.py "sign-off run 2026-12-26" --source` from that
 run's report; "from" says where each figure comes from. A fail stands in
 `signoff/pending` with its reason and attempts.
 
-| row | result | worst figure, limit, corner (sign-off run 2026-12-25) | from |
+| row | result | worst figure, limit, corner (sign-off run 2026-12-26) | from |
 |---|---|---|---|
-| `main_typical` | pass | 0.6705 V (at least 0.4, at most 1.2) at tt | extracted core |
-| `main_corners` | pass | 0.6547 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.6547 to 0.8894 | extracted core |
-| `tuning_low` | pass | 2338.08 MHz (at most 2380) at tt; 3 values from 2177.2 to 2338.1 | extracted core |
-| `tuning_high` | pass | 2534.86 MHz (at least 2500) at ss; 3 values from 2534.9 to 2675.7 | extracted core |
-| `pushing` | pass | 112.91 MHz/V (at most 120) at ss temp=85; 9 values from 8.76 to 112.91 | extracted core |
-| `temp_drift` | pass | 7.029 % (at most 8) at ss; 3 values from 2.254 to 7.029 | extracted core |
-| `ring_swing` | pass | 0.5273 V (at least 0.5) at ss; 3 values from 0.5273 to 0.5369 | extracted core |
-| `out_low` | pass | -0.647 % (at most 10) at ss; 3 values from -1.209 to -0.647 | extracted core |
-| `out_high` | pass | 99.157 % (at least 90) at ss; 3 values from 99.157 to 102.84 | extracted core |
-| `duty_low` | pass | 49.616 % (at least 45) at ss; 3 values from 49.616 to 50.703 | extracted core |
-| `duty_high` | pass | 51.805 % (at most 55) at ss; 3 values from 51.303 to 51.805 | extracted core |
-| `duty_mismatch_low` | pass | 47.457 % (at least 45) at tt sample 18; 30 values from 47.457 to 50.949 | extracted core |
-| `duty_mismatch_high` | pass | 52.06 % (at most 55) at tt sample 8; 30 values from 50.193 to 52.06 | extracted core |
-| `startup` | pass | 2.933 ns (at most 20) at ss temp=-40; 18 values from 1.286 to 2.933 | extracted core |
-| `supply_current` | pass | 3.7788 mA (at most 4) at tt; 2 values from 3.1346 to 3.7788 | extracted core |
-| `buffer_stability` | pass | 0.07761 dB (at most 1) at tt; 3 values from 0.07034 to 0.07761 | schematic |
-| `model_agreement` | pass | 2.112 % (at most 3) at ss; 3 values from 0.171 to 2.112 | model against extracted core |
-| `bias_nc_settle` | pass | 2.17705 ns (at most 3) at ss; 3 values from 1.6322 to 2.177 | schematic |
-| `bias_iofs_settle` | pass | 2.31928 ns (at most 3) at ss; 3 values from 1.6862 to 2.3193 | schematic |
-| `bias_vp_settle` | fail | 252.414 ns (at most 4) at ss; 3 values from 44.356 to 252.41, 3 outside | schematic |
+| `main_typical` | pass | 0.677 V (at least 0.4, at most 1.2) at tt | extracted core |
+| `main_corners` | pass | 0.6581 V (at least 0.4, at most 1.2) at tt temp=-40; 9 values from 0.6581 to 0.8893 | extracted core |
+| `tuning_low` | pass | 2336.65 MHz (at most 2380) at tt; 3 values from 2178.1 to 2336.7 | extracted core |
+| `tuning_high` | pass | 2535.51 MHz (at least 2500) at ss; 3 values from 2535.5 to 2672.4 | extracted core |
+| `pushing` | pass | 111.85 MHz/V (at most 120) at ss temp=85; 9 values from 20.61 to 111.85 | extracted core |
+| `temp_drift` | pass | 5.436 % (at most 8) at ss; 3 values from 2.496 to 5.436 | extracted core |
+| `ring_swing` | pass | 0.5266 V (at least 0.5) at ss; 3 values from 0.5266 to 0.5336 | extracted core |
+| `out_low` | pass | -0.671 % (at most 10) at ss; 3 values from -1.208 to -0.671 | extracted core |
+| `out_high` | pass | 99.161 % (at least 90) at ss; 3 values from 99.161 to 102.83 | extracted core |
+| `duty_low` | pass | 49.613 % (at least 45) at ss; 3 values from 49.613 to 50.562 | extracted core |
+| `duty_high` | pass | 51.664 % (at most 55) at ss; 3 values from 51.229 to 51.664 | extracted core |
+| `duty_mismatch_low` | pass | 48.81 % (at least 45) at tt sample 4; 30 values from 48.81 to 50.723 | extracted core |
+| `duty_mismatch_high` | pass | 51.928 % (at most 55) at tt sample 9; 30 values from 50.181 to 51.928 | extracted core |
+| `startup` | pass | 3.191 ns (at most 20) at ss temp=-40; 18 values from 1.353 to 3.191 | extracted core |
+| `supply_current` | pass | 3.7578 mA (at most 4) at tt; 2 values from 3.1165 to 3.7578 | extracted core |
+| `buffer_stability` | pass | 0.0777 dB (at most 1) at tt; 3 values from 0.07035 to 0.0777 | schematic |
+| `model_agreement` | pass | 2.02 % (at most 3) at ss; 3 values from 0.084 to 2.02 | model against extracted core |
+| `bias_nc_settle` | pass | 2.52076 ns (at most 3) at ss; 3 values from 1.7879 to 2.5208 | schematic |
+| `bias_iofs_settle` | pass | 2.31867 ns (at most 3) at ss; 3 values from 1.6845 to 2.3187 | schematic |
+| `bias_vp_settle` | fail | 252.413 ns (at most 4) at ss; 3 values from 44.39 to 252.41, 3 outside | schematic |
 | `vtoi_bandwidth` | pass | 53.0779 MHz (at least 50) at ss; 3 values from 53.078 to 62.109 | schematic |
 | `control_range_oscillates` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core |
 | `control_range_monotonic` | pass | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core |
-| `powerup_enable_tied` | pass | 5.223 ns (at most 20) at ss; 3 values from 4.024 to 5.223 | extracted core |
+| `powerup_enable_tied` | pass | 5.523 ns (at most 20) at ss; 3 values from 3.878 to 5.523 | extracted core |
 | `disabled_current` | pass | 7.452 uA (at most 10) at ff; 3 values from 2.75 to 7.452 | extracted core |
 | `disabled_outputs_low` | pass | 0.005 % (at most 10) at ff; 3 values from 0 to 0.005 | extracted core |
-| `model_grid_tuning_low` | pass | 2358.29 MHz (at most 2380) at tt; 3 values from 2182 to 2358.3 | model |
-| `model_grid_tuning_high` | pass | 2531.68 MHz (at least 2500) at ss; 3 values from 2531.7 to 2661.8 | model |
-| `kvco_linearity_high` | fail | 2.607 (at most 2) at ss; 3 values from 2.378 to 2.607, 3 outside | model |
-| `kvco_linearity_low` | fail | 0.02 (at least 0.5) at ss; 3 values from 0.02 to 0.118, 3 outside | model |
-| `pushing_stretch` (stretch) | printed | 112.91 MHz/V (at most 50) at ss temp=85; 9 values from 8.76 to 112.91, 6 outside | extracted core |
-| `phase_noise` (stretch) | printed | -65.01 dBc/Hz (at most -90) at ss; 3 values from -66.5 to -65.01, 3 outside | estimate (.noise on the delay cell, extracted loads) |
+| `model_grid_tuning_low` | pass | 2354.82 MHz (at most 2380) at tt; 3 values from 2182.7 to 2354.8 | model |
+| `model_grid_tuning_high` | pass | 2532.2 MHz (at least 2500) at ss; 3 values from 2532.2 to 2659.7 | model |
+| `kvco_linearity_high` | fail | 2.591 (at most 2) at ss; 3 values from 2.382 to 2.591, 3 outside | model |
+| `kvco_linearity_low` | fail | 0.023 (at least 0.5) at ss; 3 values from 0.023 to 0.12, 3 outside | model |
+| `pushing_stretch` (stretch) | printed | 111.85 MHz/V (at most 50) at ss temp=85; 9 values from 20.61 to 111.85, 6 outside | extracted core |
+| `phase_noise` (stretch) | printed | -64.63 dBc/Hz (at most -90) at ss; 3 values from -66.34 to -64.63, 3 outside | estimate (.noise on the delay cell, extracted loads) |
 | fault `outbuf_selfbias_to_vss` | pass | caught by spec:startup: 40 ns (at most 20) at tt temp=-40; 9 values from 40 to 40, 9 outside | extracted core |
-| fault `vtoi_clamp_quarter_width` | pass | caught by spec:model_grid_tuning_high: 2317.64 MHz (at least 2500) at tt; 3 values from 2317.6 to 2475.9, 3 outside | model |
+| fault `vtoi_clamp_quarter_width` | pass | caught by spec:model_grid_tuning_high: 2307.23 MHz (at least 2500) at tt; 3 values from 2307.2 to 2465.9, 3 outside | model |
 
-Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at VCTRL = 0.671 V (carrier, extracted core); the trim picks code 1 at ss and code 5 at ff.
+Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at VCTRL = 0.677 V (carrier, extracted core); the trim picks code 1 at ss and code 5 at ff.
+
+Supply pushing is a slope, taken wherever it is largest: with the control
+set for 2.450 GHz at 1.8 V and held, the largest frequency change over
+supply points 20 mV apart from 1.62 to 1.72 V and 80 to 90 mV apart up to
+1.98 V (carrier). It is steepest at the low end, hot and slow, where the
+tails' cascode has the least Vds: 111.85 MHz/V at ss, 85 C, from 1.62 to
+1.64 V (sign-off run, extracted core).
 
 ## Supply current and area
 
-- Supply current: 3.779 mA at tt, 1.8 V, 27 C, VCTRL 1.2 V, code 0 (the most; 3.135 mA at code 7), the mean over whole output periods from 30 to 40 ns after EN (startup, extracted core; row 4.0 mA). VP is still settling then (below): over 50 to 60 ns the IP draws 3.73 mA (a probe of the same transient, doc/failures.md note 81).
+- Supply current: 3.758 mA at tt, 1.8 V, 27 C, VCTRL 1.2 V, code 0 (the most; 3.117 mA at code 7), the mean over whole output periods from 30 to 40 ns after EN (startup, extracted core; row 4.0 mA). VP is still settling then (below).
 - Disabled (EN low, VCTRL 1.2 V): 7.45 uA worst (ff, 85 C; row 10 uA), outputs at 0.005 % of VDD (disabled, extracted core).
 - Area: the drawn core `ring_core` is 95.05 x 40.17 um = 3818 um2
   (`ring_core.area_um2` 3817.7, `signoff run signoff/ring_core.toml` in the clean-clone CI run, 2026-12-25; drawn layout), under
@@ -117,11 +124,11 @@ Main function at typical: band code 2 from the 27 C trim, 2.450 GHz at VCTRL = 0
 
 ## Enable and start-up
 
-EN rising starts the ring within 2.93 ns at every corner and
+EN rising starts the ring within 3.19 ns at every corner and
 temperature (startup row, 90 % of the final output amplitude, VCTRL 1.2 V,
 codes 0 and 7, extracted core), and a power-up with EN tied high within
-5.22 ns. The bias settles later: NC and the IOFS current within 2 % in
-2.18 and 2.32 ns, but VP only in 44.4 (ff) to 252.4 (ss) ns (bias_enable, schematic,
+5.52 ns. The bias settles later: NC and the IOFS current within 2 % in
+2.52 and 2.32 ns, but VP only in 44.4 (ff) to 252.4 (ss) ns (bias_enable, schematic,
 400 ns run), so the ring's frequency keeps moving for that long after every
 enable: allow 260 ns at ss (at the slow end, VCTRL 0.4 V, where VP is slowest) before a frequency is trusted (the row
 `bias_vp_settle`, 4 ns, is unmet and pending; doc/failures.md note 80).
@@ -137,7 +144,7 @@ waveform in the sign-off run, extracted core), drawn by `make plots`.
 
 Lines: the model at each corner's supply and temperature (the model bench of
 the sign-off run). Points: the whole IP's transistors (extracted core,
-`make curves`, 72 transients a corner, 2026-12-25). The thick line is the
+`make curves`, 72 transients a corner, 2026-12-26). The thick line is the
 trimmed band. The curve is flat below about 0.6 V, where the loads' triode
 device does not yet conduct, and above about 1.1 V, where vtoi's clamp holds
 its current; within 0.4 to 1.2 V the trimmed band covers 2.38 to 2.50 GHz at
@@ -147,7 +154,7 @@ grid rows on the model).
 ![Kvco against VCTRL](kvco.png)
 
 The local Kvco at the trimmed band (model line; transistor points are
-differences of the curves bench's VDD/8 steps). The mean slope over 0.45 to 1.15 V at the corner's supply and temperature is 606.5 / 641.5 / 526.7 MHz/V at tt / ss / ff (model); the largest local Kvco is 2.38 to 2.61 times the mean and the smallest 0.02 to 0.12 of it over the grid, a ratio of largest to smallest of 20.7 / 128.1 / 27.8. The rows
+differences of the curves bench's VDD/8 steps). The mean slope over 0.45 to 1.15 V at the corner's supply and temperature is 613.0 / 643.3 / 539.7 MHz/V at tt / ss / ff (model); the largest local Kvco is 2.38 to 2.59 times the mean and the smallest 0.023 to 0.120 of it over the grid, a ratio of largest to smallest of 20.6 / 113.5 / 28.1. The rows
 `kvco_linearity_high` and `kvco_linearity_low` hold the local Kvco within a
 factor of 2 of the mean slope over 0.45 to 1.15 V: unmet (doc/failures.md
 note 92).
@@ -172,7 +179,7 @@ The model bench fits it at each corner from that corner's block simulations
 checks it against the transistors at a point it was not fitted on: 0.8 V,
 the trimmed band, the corner's supply and temperature.
 
-Model figures (the model bench of the sign-off run, 2026-12-25; the check
+Model figures (the model bench of the sign-off run, 2026-12-26; the check
 point is 0.8 V, the trimmed band, the corner's own supply and temperature;
 the grid figures hold the band at its 27 C, 1.8 V trim over -40 to 85 C and
 1.62 to 1.98 V; Kvco figures over 0.45 to 1.15 V, the worst over the grid;
@@ -180,13 +187,13 @@ the mean Kvco at the corner's supply and temperature):
 
 | corner | band | f transistors (MHz) | f model (MHz) | `error_pct` (<= 3) | largest fit residual (%) | grid f(0.4 V) max (<= 2380) | grid f(1.2 V) min (>= 2500) | Kvco mean (MHz/V) | max / mean (<= 2) | min / mean (>= 0.5) | max / min |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 2586.17 | 2573.10 | 0.505 | 1.34 | 2358.3 | 2661.8 | 606.5 | 2.522 | 0.118 | 20.7 |
-| ss | 1 | 2413.94 | 2362.95 | 2.112 | 1.79 | 2182.0 | 2531.7 | 641.5 | 2.607 | 0.020 | 128.1 |
-| ff | 5 | 2544.33 | 2548.69 | 0.171 | 1.11 | 2314.3 | 2636.2 | 526.7 | 2.378 | 0.082 | 27.8 |
+| tt | 2 | 2582.49 | 2567.37 | 0.585 | 1.37 | 2354.8 | 2659.7 | 613.0 | 2.542 | 0.120 | 20.6 |
+| ss | 1 | 2413.59 | 2364.83 | 2.020 | 1.81 | 2182.7 | 2532.2 | 643.3 | 2.591 | 0.023 | 113.5 |
+| ff | 5 | 2539.72 | 2541.85 | 0.084 | 1.08 | 2309.8 | 2632.2 | 539.7 | 2.382 | 0.082 | 28.1 |
 
 The model's planted fault (vtoi's clamp at a quarter of its width) drops
-the refitted model's grid fast end to 2317.6 to 2475.9 MHz over the three
-corners (2317.6 at tt) against 2500: caught at every corner (sign-off run).
+the refitted model's grid fast end to 2307.2 to 2465.9 MHz over the three
+corners (2307.2 at tt) against 2500: caught at every corner (sign-off run).
 
 The model carries what is too long for transistors in CI: the whole grid
 (every code, VCTRL 0 to VDD in 10 mV, -40 to 85 C in seven steps, 1.62 to
@@ -206,17 +213,16 @@ loads):
 
 | corner | cell's own (dBc/Hz) | VP part | NB part | total | local Kvco at 0.8 V (MHz/V) |
 |---|---|---|---|---|---|
-| tt | -87.30 | -67.86 | -72.35 | -66.50 | 1053.2 |
-| ss | -88.19 | -68.37 | -67.73 | -65.01 | 1141.5 |
-| ff | -85.78 | -66.44 | -71.27 | -65.17 | 1041.1 |
+| tt | -87.22 | -67.76 | -72.01 | -66.34 | 1064.3 |
+| ss | -88.18 | -68.33 | -67.07 | -64.63 | 1146.9 |
+| ff | -85.63 | -66.31 | -71.17 | -65.04 | 1057.4 |
 
 The bias lines set the total at every corner, about 20 dB above the cell's
 own: VP's part (vtoi's noise through the loads) at tt and ff. At ss NB's
 part reads the larger, but it rests on a weak measurement: K_I = df/dIREF
-comes from two transients 2 uA apart (1.9 MHz of change on 1951 MHz; 0.687
-MHz/uA in the run before tailbias's nbf hold, which read -70.4 dBc/Hz with
-the same 46 nV/rtHz on NB), and dNB/dIREF reads 0.07 kOhm at ss against 1.09
-and 1.88 kOhm at tt and ff (doc/failures.md note 93). The stretch row (-90 dBc/Hz) is printed and
+comes from two transients 2 uA apart (2.0 MHz of change on 1950 MHz), and
+dNB/dIREF reads 0.07 kOhm at ss against 1.09 and 1.88 kOhm at tt and ff
+(sign-off run; doc/failures.md note 93). The stretch row (-90 dBc/Hz) is printed and
 gates nothing. Attempts to quiet the bias lines are in doc/failures.md
 (notes 82 to 84).
 

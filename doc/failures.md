@@ -664,3 +664,40 @@ BENCH --corner C`.
     `signoff validate` passes without it), so the run's .spiceinit loaded
     no OSDI file. Fix: the table written before `[library]`; the bench's
     own deck and the test load nothing else.
+
+## Pushing at the low supply end
+
+95. **The pushing row hid a steeper slope under a 90 mV chord.** `carrier`
+    took the slope between 1.62, 1.71, 1.80, 1.89 and 1.98 V and read 112.9
+    MHz/V at ss, 85 C, while the slope over the first 20 mV was 142.5 MHz/V
+    (dev whole-IP transients at that point, extracted core: 2432.8, 2435.6,
+    2438.1, 2442.9 MHz at 1.62, 1.64, 1.66, 1.71 V), and 338 MHz/V at ss
+    with low passives, 85 C. Fix of the bench: 20 mV steps from 1.62 to
+    1.72 V, and the first step's difference measured again over a second
+    window (0.02 to 0.15 MHz against 0.24 in the sign-off run). The bench
+    then read 141.8 MHz/V at ss, 85 C on the former circuit.
+96. **Why the hot, slow ring pushed at 1.62 V.** Dev transients at ss,
+    85 C, 1.62 to 1.71 V (band 1, 0.887 V, extracted core), each with one
+    part held ideal: with the ring tails as ideal currents and VP held at a
+    fixed Vsg the slope was 1 to 30 MHz/V, so neither the band bank nor the
+    pair has a knee there; VP held alone took 40 MHz/V off at every step
+    (142.5 to 103.2, vtoi's I_v rises about 2 mV of Vsg over 90 mV of VDD);
+    the tails' cascode made the knee. Its drain, the tail node, rides one
+    pair Vgs under the ring's common mode and dips at 2f; at 1.62 V, hot,
+    the cascode had 0.31 V across it, and the less Vds it had, the more the
+    tail node's capacitance and the cascode's short-channel output
+    conductance moved the delay with VDD. NC 50 / 100 / 150 mV lower read
+    113 / 103 / 102 MHz/V; a wider cascode (W=64) or a longer one (L=0.25,
+    0.35), with more capacitance on the tail node, read 171 to 311; the
+    p-well junction at half its value read 120 and without it 87. At ss,
+    -40 C, MID is already 0.176 V and the bottom device needs it: NC 50 /
+    100 mV lower read 106 / 123 MHz/V and 0.540 / 0.499 Vpp. A VDD-tracking
+    NC (ideal, dev) read 100 MHz/V at ss 85 C and 205 at ss -40 C, where the
+    bottom's output conductance then moved the tail current with VDD.
+    Fix: the NC diode made wider (L=1, W=8, nearer weak inversion, so it
+    rises less with temperature) on a 2.65 kohm res_high_po that lifts the
+    level back (tailbias): MID 0.174 V at ss -40 C as before and 0.248 V
+    at ss 85 C (0.294 before). Pushing: 111.85 MHz/V at ss, 85 C, on the
+    first 20 mV step, 91.8 at ss, -40 C, and 77.7 at ss with low passives,
+    85 C (sign-off run of 2026-12-26 and the crossing's carrier run). NC
+    settles in 2.52 ns at ss (2.18 before; bias_enable, schematic).
