@@ -87,14 +87,18 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py
 
 # the crossed corners, once, outside CI: each block's shortest bench at each
-# crossing of benches/crossings.toml, one run folder a bench and crossing
+# crossing of benches/crossings.toml, one run folder a bench and crossing;
+# then tuning at ff_rc_high (it takes -40, 27 and 85 C itself) and carrier at
+# that crossing's other two temperatures
 XBENCHES := bias_enable vtoi_sweep stability startup carrier duty
 XCORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high ss_rc_low_hot
+XMORE := tuning:ff_rc_high carrier:ff_rc_high_cold carrier:ff_rc_high_room
 crossings: layout
 	@mkdir -p build
-	@for b in $(XBENCHES); do for c in $(XCORNERS); do \
+	@for bc in $(foreach b,$(XBENCHES),$(foreach c,$(XCORNERS),$(b):$(c))) $(XMORE); do \
+	  b=$${bc%%:*}; c=$${bc#*:}; \
 	  echo "== crossings: $$b at $$c"; \
 	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$${b}_$$c \
 	    > build/crossings_$${b}_$$c.log 2>&1 || echo "   $$b at $$c: FAILED (build/crossings_$${b}_$$c.log)"; \
 	  tail -n 4 build/crossings_$${b}_$$c.log; \
-	done; done
+	done

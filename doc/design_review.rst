@@ -5,8 +5,8 @@ The project's record of each finding of the design review ("lugsail-ring:
 design review of the plan", DR-1 to DR-8, its second part, "Review of the
 schematic landing", SR-1 to SR-6, and of its third part, "Review of the
 drawn and modelled landing", the findings handled so far, TR-1), of the two
-cases found after the schematic landing (C-1, C-2) and of the three found in
-the model landing (C-3 to C-5): the failing case, its severity, the fix or the reason for
+cases found after the schematic landing (C-1, C-2), of the three found in
+the model landing (C-3 to C-5) and of one found at the crossings (C-6): the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it, with what that run showed. Runs are ``signoff run signoff/NAME.toml`` (every corner) or
 ``signoff sim signoff/NAME.toml BENCH --corner C`` (one bench, one corner).
 Each figure says whether it comes from the schematic, the extracted core or
@@ -126,3 +126,8 @@ repair.
      - high
      - 20 mV supply steps, second-window check; wider NC diode on a resistor keeps the hot cascode's Vds
      - ``carrier``, every corner: 111.85 MHz/V worst (ss, 85 C), limit 120; met
+   * - C-6
+     - ff, high passives, -40 C: carrier unreachable, swing 0.472 Vpp
+     - high
+     - not mended: tails' current follows the resistor corner; listed at the crossing
+     - ``tuning`` and ``carrier`` at ff_rc_high over temperature (doc/crossings.md); unmet, pending

@@ -279,7 +279,8 @@ corners (2307.2 at tt) against 2500: caught at every corner (sign-off run).
 - `make curves`: the tuning curves of the whole IP at tt, ss and ff (72
   transients a corner, outside CI); `make plots` draws the datasheet's plots
   (`doc/plots.py`) from them and from the last sign-off run.
-- `make crossings`: the blocks' shortest benches at the four crossed corners,
+- `make crossings`: the blocks' shortest benches at the five crossed corners,
+  then tuning and carrier over temperature at ff devices with high passives,
   once, outside CI (`benches/crossings.toml`; results in
   [doc/crossings.md](doc/crossings.md)).
 - `.ci/run`: installs what it uses and calls `make test`.
@@ -388,6 +389,10 @@ here; 14 to 19, longest 250 s, on the run of 2026-12-25).
   The locked limits files of the drawn tailbias, vtoi, outbuf and whole IP
   (`signoff/*.limits.toml`) are copied in; their configurations come with
   their layouts.
+- ff devices with high resistors and capacitors, cold (a crossing): the
+  part trimmed at 27 C does not reach 2.45 GHz at -40 C (2400.5 MHz at
+  1.2 V, 1.62 V) and the ring swings 0.472 Vpp; listed, not mended
+  (doc/crossings.md, doc/failures.md note 97).
 - CI time: the sign-off run takes 46 minutes on this machine (Timing),
   over the 30 minutes aimed at.
 - Logic: none is needed (EN and B2..B0 drive transistor switches directly; the

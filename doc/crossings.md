@@ -4,8 +4,9 @@ Each block's shortest bench, run once at the crossings of process, supply,
 temperature and passives that the three sign-off corners do not hold
 together. Outside CI: `make crossings`, which runs
 `signoff sim benches/crossings.toml BENCH --corner NAME` for each bench and
-crossing (one run folder each, `build/crossings/BENCH_NAME`). Every bench of
-the whole IP (startup, carrier, duty) runs the extracted `ring_core` (Magic,
+crossing (one run folder each, `build/crossings/BENCH_NAME`), then tuning at
+ff_rc_high and carrier at ff_rc_high_room and ff_rc_high_cold. Every bench of
+the whole IP (startup, carrier, duty, tuning) runs the extracted `ring_core` (Magic,
 from `build/gds/ring_core.gds`) with the schematic tailbias, vtoi and outbuf;
 bias_enable, vtoi_sweep and stability hold no ring_core and are schematic
 only. The rows are the project's own rows of the same figures and limits.
@@ -17,6 +18,7 @@ only. The rows are the project's own rows of the same figures and limits.
 | `ss_rc_low` | ss | 1.62 V | -40 C | low |
 | `ff_rc_high` | ff | 1.98 V | 85 C | high |
 | `ss_rc_low_hot` | ss | 1.62 V | 85 C | low |
+| `ff_rc_high_cold`, `ff_rc_high_room` | ff | 1.62 V, 1.80 V | -40 C, 27 C | high (carrier alone) |
 
 ## Results
 
@@ -40,6 +42,26 @@ own supplies.
 | carrier: pushing_mhz_v (<= 120) | 91.8 | 20.6 | 36.9 | 75.9 | 77.3 |
 | carrier: pushing, stretch (<= 50, gates nothing) | 91.8 (over) | 20.6 | 36.9 | 75.9 (over) | 77.3 (over) |
 | duty: duty_min_pct, duty_max_pct, codes 0 and 7, 0.8 V (45 to 55) | 50.13, 50.50 | 49.27, 50.73 | 48.11, 52.06 | 50.57, 51.35 | 46.59, 51.17 |
+
+### ff devices with high passives over temperature
+
+`tuning` at ff_rc_high (the band trimmed at 27 C, 1.8 V and held; it runs
+-40, 27 and 85 C itself, the control ends at 1.62 and 1.98 V) and `carrier`
+at ff_rc_high, ff_rc_high_room and ff_rc_high_cold (85, 27 and -40 C), runs
+of 2026-12-26 on this tree. The trim picks code 1, with a margin of 1.003:
+f(0.4 V) 2183.7 MHz, f(1.2 V) 2507.3 MHz at 27 C, 1.8 V (code 0: 2469.5 and
+2833.9 MHz).
+
+| figure (limit) | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tuning: f at 1.2 V, 1.62 / 1.98 V (>= 2500 MHz) | **2400.5 fail** / **2429.7 fail** | **2493.1 fail** / 2519.1 | 2500.3 / 2523.4 |
+| tuning: f at 0.4 V, 1.62 / 1.98 V (<= 2380 MHz) | 2134.1 / 2164.2 | 2167.4 / 2196.5 | 2128.0 / 2152.6 |
+| tuning: ring swing at 1.2 V, 1.62 / 1.98 V (>= 0.5 Vpp) | **0.472 fail** / **0.474 fail** | 0.535 / 0.538 | 0.560 / 0.564 |
+| carrier: ctrl_v for 2.450 GHz at 1.8 V (0.4 to 1.2) | **1.8 fail** (not reachable: 2416.7 MHz at 1.2 V, 2417.8 at 1.8 V) | 0.8245 | 0.8237 |
+| carrier: pushing_mhz_v (<= 120) | 107.5 (at 1.8 V control) | 87.0 | 75.9 |
+
+The tuning bench's own figures there: f_hi_mhz 2400.5, ring_swing_vpp
+0.4718, f_lo_mhz 2196.5, drift_pct 3.72, outputs -0.9 to 102.5 % of VDD.
 
 ## What failed, and what was done
 
@@ -75,8 +97,29 @@ own supplies.
   before the NC diode's resistor this crossing read 338 MHz/V over its
   first 20 mV (a dev transient of the whole IP; doc/failures.md notes 95
   and 96), so it stays as a crossing with the pushing row.
-- Pushing over the stretch bar (91.8, 75.9 and 77.3 MHz/V) gates nothing;
-  all are under the 120 MHz/V row.
+- **ff devices with high passives, cold: the carrier out of reach, the
+  fast end and the swing short** (tuning at ff_rc_high, carrier at
+  ff_rc_high_cold). With the band trimmed at 27 C (code 1), f(1.2 V) at
+  -40 C is 2400.5 MHz at 1.62 V and 2429.7 at 1.98 V, under the 2450 MHz
+  carrier and the row's 2500, and at 27 C and 1.62 V it is 2493.1; the
+  ring's smallest swing is 0.472 Vpp at -40 C, 1.62 V, 1.2 V against 0.5.
+  Cause: tailbias sets the tails' unit current from IREF across a
+  res_high_po (R0b), so with the resistors high NB sits lower and a ring
+  tail carries 0.349 mA at ff, -40 C against 0.532 mA with the resistors
+  low (dev operating points of tailbias with one ring tail, 1.62 V, tail
+  node at 0.6 V). With the triode loads fully on at 1.2 V the smaller I*R
+  puts the swing under its floor, and the fast end falls 3.7 % from 27 to
+  -40 C while the 27 C trim leaves it 0.3 % of margin. Code 0 would reach
+  the carrier but starts at 2469.5 MHz at 0.4 V (27 C), over 2380: no code
+  covers the window over temperature here, the frequency-plan inequality
+  that the README shows unmet at every corner. Not mended: listed in
+  `signoff/pending` (`crossings:spec:tuning_high`,
+  `crossings:spec:ring_swing`, `crossings:spec:main_corners`), as the
+  specification allows at a crossing. A mend would make the tails' current
+  hold against the resistor corner, or give a code's control range room
+  for a bank step and the drift (doc/failures.md note 97).
+- Pushing over the stretch bar (75.9 to 107.5 MHz/V) gates nothing; all are
+  under the 120 MHz/V row.
 
 ## Duty cycle with mismatch at ss
 

@@ -232,5 +232,9 @@ gates nothing. Attempts to quiet the bias lines are in doc/failures.md
 `bias_vp_settle` (VP 44.4 to 252.4 ns against 4; three attempts and the
 analysis in doc/failures.md note 80), `kvco_linearity_high` and
 `kvco_linearity_low` (model; note 92), and at the crossed corners
-`bias_vp_settle`, `bias_iofs_settle` (ss_hv_cold and ff_lv_hot) and
-`startup` at ss_rc_low, code 0 (doc/crossings.md).
+`bias_vp_settle`, `bias_iofs_settle` (ss_hv_cold, ss_rc_low_hot and
+ff_lv_hot), `startup` at ss_rc_low and ss_rc_low_hot, code 0, and, at ff
+devices with high resistors and capacitors at -40 C, `tuning_high`,
+`ring_swing` and `main_corners`: there the part trimmed at 27 C does not
+reach 2.45 GHz (2400.5 MHz at 1.2 V and 1.62 V) and the ring swings 0.472
+Vpp (doc/crossings.md; doc/failures.md note 97).

@@ -701,3 +701,25 @@ BENCH --corner C`.
     first 20 mV step, 91.8 at ss, -40 C, and 77.7 at ss with low passives,
     85 C (sign-off run of 2026-12-26 and the crossing's carrier run). NC
     settles in 2.52 ns at ss (2.18 before; bias_enable, schematic).
+
+## Crossings, continued
+
+97. **At ff devices with high passives, cold, the trimmed VCO misses the
+    carrier (open).** tuning at ff_rc_high: with the band trimmed at 27 C,
+    1.8 V (code 1, margin 1.003), f(1.2 V) is 2400.5 MHz at -40 C, 1.62 V
+    and 2429.7 at 1.98 V (row 2500), and 2493.1 at 27 C, 1.62 V; the ring
+    swings 0.472 Vpp at -40 C, 1.62 V, 1.2 V (row 0.5); carrier at -40 C
+    cannot reach 2450 MHz (2416.7 MHz at 1.2 V). The crossings had run this
+    corner only at 85 C, 1.98 V. Cause: tailbias takes the unit current
+    from IREF across R0b (res_high_po), so with the resistors high a ring
+    tail carries 0.349 mA at ff, -40 C against 0.532 with them low (dev
+    operating points, one tail at 0.6 V, 1.62 V): with the triode loads
+    fully on, I*R falls under the swing floor, and the fast end falls 3.7 %
+    from 27 to -40 C against the trim's 0.3 % of margin. Code 0 would reach
+    the carrier, but its f(0.4 V) at 27 C is 2469.5 MHz (row 2380): one
+    code's range, f(1.2 V)/f(0.4 V) near 1.15, cannot hold the window, a
+    bank step and this drift. Not mended; listed in signoff/pending at the
+    crossing, as the specification allows. A mend would make the tails'
+    current hold against the resistor corner (a reference drop that does
+    not scale with the poly's sheet resistance), or widen each code's
+    control range against the bank step.
