@@ -4,14 +4,16 @@ Design review table
 The project's record of each finding of the design review ("lugsail-ring:
 design review of the plan", DR-1 to DR-8, its second part, "Review of the
 schematic landing", SR-1 to SR-6, and of its third part, "Review of the
-drawn and modelled landing", the findings handled so far, TR-1), of the two
-cases found after the schematic landing (C-1, C-2), of the three found in
-the model landing (C-3 to C-5) and of one found at the crossings (C-6): the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it, with what that run showed. Runs are ``signoff run signoff/NAME.toml`` (every corner) or
-``signoff sim signoff/NAME.toml BENCH --corner C`` (one bench, one corner).
-Each figure says whether it comes from the schematic, the extracted core or
-the model. "The sign-off run" is the last ``signoff run
-signoff/lugsail_ring.toml`` on this tree (README, Results).
+drawn and modelled landing", the findings handled so far, TR-1 and TR-4),
+of the two cases found after the schematic landing (C-1, C-2), of the three
+found in the model landing (C-3 to C-5) and of one found at the crossings
+(C-6): the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it, with what that run showed. Runs are
+``signoff run signoff/NAME.toml`` (every corner) or ``signoff sim
+signoff/NAME.toml BENCH --corner C`` (one bench, one corner). Each figure
+says whether it comes from the schematic, the extracted core or the model.
+"The sign-off run" is the last ``signoff run signoff/lugsail_ring.toml`` on
+this tree (README, Results).
 
 Severity: *high* fails a locked row; *medium* leaves a row met by a thin
 margin, or a check that could pass a broken circuit; *low* a record or a
@@ -131,3 +133,8 @@ repair.
      - high
      - not mended: tails' current follows the resistor corner; listed at the crossing
      - ``tuning`` and ``carrier`` at ff_rc_high over temperature (doc/crossings.md); unmet, pending
+   * - TR-4
+     - IREF's needs at power-up and enable unstated
+     - medium
+     - datasheet: IREF flows whenever VDD is up and settles before EN; the power-up figure assumes it
+     - datasheet, ports and enable; the IREF-pin current and a start-up with IREF switched are not printed yet; open

@@ -30,7 +30,7 @@ their band banks; drawn), `outbuf`; `lugsail_ring` wires them.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VCTRL | in | 0.4 to 1.2 V from the PLL loop filter (gate input only); f rises with VCTRL over the whole 0 to VDD range |
-| IREF | in | 20 uA sunk into the IP (a diode-connected NMOS reference) |
+| IREF | in | 20 uA sunk into the IP (a diode-connected NMOS reference); must flow whenever VDD is up, and must have settled before EN rises |
 | EN | in | CMOS level; low: every branch off, OUTP = OUTN = 0 |
 | B2 B1 B0 | in | static band code, CMOS level, B2 the MSB; code 0 = least capacitance = fastest |
 | OUTP, OUTN | out | complementary rail-to-rail 2.45 GHz into the driver-stage input (a sized transistor pair plus 50 fF a side) |
@@ -38,10 +38,12 @@ their band banks; drawn), `outbuf`; `lugsail_ring` wires them.
 ## Operating conditions
 
 VDD 1.62 to 1.98 V; junction temperature -40 to 85 C; process tt, ss and ff
-with the kit's res and cap corners (ss with high, ff with low); IREF 20 uA
-with 1 MOhm and 1 pF beside it; VCTRL through the loop filter's 10 kOhm with
-10 pF; EN and B2..B0 through 1 kOhm, 100 ps edges. These are the benches'
-fixtures (benches/fixture.spice).
+with the kit's res and cap corners (ss with high, ff with low); VCTRL through
+the loop filter's 10 kOhm with 10 pF; EN and B2..B0 through 1 kOhm, 100 ps
+edges. IREF 20 uA with 1 MOhm and 1 pF to VSS. The pushing figures assume a
+reference current that does not follow VDD. A reference fed from VDD adds its
+own pushing, which the figures leave out. These are the benches' fixtures
+(benches/fixture.spice).
 
 ## The trim rule
 
@@ -126,9 +128,14 @@ tails' cascode has the least Vds: 111.85 MHz/V at ss, 85 C, from 1.62 to
 
 EN rising starts the ring within 3.19 ns at every corner and
 temperature (startup row, 90 % of the final output amplitude, VCTRL 1.2 V,
-codes 0 and 7, extracted core), and a power-up with EN tied high within
-5.52 ns. The bias settles later: NC and the IOFS current within 2 % in
-2.52 and 2.32 ns, but VP only in 44.4 (ff) to 252.4 (ss) ns (bias_enable, schematic,
+codes 0 and 7, extracted core), and, with IREF already flowing when VDD
+rises, a power-up with EN tied high within 5.52 ns (powerup). With IREF
+rising together with VDD it fails to start within 20 ns. Every start-up
+figure assumes IREF has flowed, steady, since before EN rose; EN raised
+shortly after IREF is first applied fails to start within 20 ns.
+
+The bias settles later: NC and the IOFS current within 2 % in 2.52 and
+2.32 ns, but VP only in 44.4 (ff) to 252.4 (ss) ns (bias_enable, schematic,
 400 ns run), so the ring's frequency keeps moving for that long after every
 enable: allow 260 ns at ss (at the slow end, VCTRL 0.4 V, where VP is slowest) before a frequency is trusted (the row
 `bias_vp_settle`, 4 ns, is unmet and pending; doc/failures.md note 80).
