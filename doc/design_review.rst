@@ -67,7 +67,7 @@ repair.
      - CI time
      - low
      - only tuning and carrier trim; startup and duty run untrimmed at codes 0 and 7; every search bounded by count
-     - README timing table and the CI log. The sign-off run took 46 minutes on a machine about twice as slow as the one whose whole ``.ci/run`` took 1451 s the day before (the unchanged faults: 827 s against 411 s), over the 30 minutes aimed at; open
+     - README timing table and the CI log. The sign-off run took 46 minutes, with the benches running about twice as slowly as in the day before's ``.ci/run`` of 1451 s (the unchanged faults: 827 s against 411 s); over the 30 minutes aimed at; open
    * - C-1
      - tuning checked only at the easy supply end
      - high

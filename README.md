@@ -175,9 +175,9 @@ more than 1 uA (doc/failures.md, note 86).
   pushing is at most 111.9 MHz/V over every corner and temperature
   (carrier, 20 mV steps from 1.62 V, extracted core) against 120; on VSS the
   review's trial run read 130.1 MHz/V at ss, -40 C. The junction is the
-  largest part of the tail node's capacitance, and that capacitance is what
-  makes the tails' cascode push at 1.62 V when it runs short of Vds
-  (doc/failures.md note 96).
+  largest single part of the tail node's capacitance; at ss, 85 C, 1.62 V,
+  where the tails' cascode runs shortest of Vds, a dev run without it read
+  87 MHz/V against 142 on the former NC bias (doc/failures.md note 96).
 
 ## Sign-off
 
@@ -347,9 +347,9 @@ unless said. The command benches print their own counts and times (model,
 tuning, carrier); for the others the time is that of the run folder, from
 the netlist signoff writes into it to the last file the run writes. The
 largest time step is 5 ps (benches/vco.py and benches/startup.sp say why).
-This machine runs these benches about twice as slowly as the one that made
-the run of 2026-12-25: the planted faults, whose benches did not change,
-took 827 s here against 424 s there.
+On 2026-12-26 these benches ran about twice as slowly as in the run of
+2026-12-25: the planted faults, whose benches did not change, took 827 s
+against 424 s.
 
 | bench | runs in `signoff run` | transients a run | s a transient | longest run (s) |
 |---|---|---|---|---|
@@ -367,10 +367,10 @@ took 827 s here against 424 s there.
 
 The `spec` check took 1943 s and the faults 827 s: 46 minutes for `signoff
 run signoff/lugsail_ring.toml`, and 283 minutes of CPU (`time`'s user
-figure), on this machine: over the 30 minutes CI aims at. The carrier
+figure): over the 30 minutes CI aims at. The carrier
 bench's finer supply steps add three to four transients a run, and its own
-transients run 12 ns in place of 16 (17 to 23 transients, longest run 485 s
-here; 14 to 19, longest 250 s, on the run of 2026-12-25).
+transients run 12 ns in place of 16 (17 to 23 transients, longest run 485 s;
+14 to 19, longest 250 s, in the run of 2026-12-25).
 `signoff run signoff/ring_core.toml` takes about a minute.
 
 ## What is not here yet
@@ -393,8 +393,8 @@ here; 14 to 19, longest 250 s, on the run of 2026-12-25).
   part trimmed at 27 C does not reach 2.45 GHz at -40 C (2400.5 MHz at
   1.2 V, 1.62 V) and the ring swings 0.472 Vpp; listed, not mended
   (doc/crossings.md, doc/failures.md note 97).
-- CI time: the sign-off run takes 46 minutes on this machine (Timing),
-  over the 30 minutes aimed at.
+- CI time: the sign-off run took 46 minutes on 2026-12-26 (Timing), over
+  the 30 minutes aimed at.
 - Logic: none is needed (EN and B2..B0 drive transistor switches directly; the
   trim is a bench procedure), so no logic configuration, reset test or
   OpenROAD flow applies.

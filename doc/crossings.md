@@ -108,7 +108,7 @@ The tuning bench's own figures there: f_hi_mhz 2400.5, ring_swing_vpp
   tail carries 0.349 mA at ff, -40 C against 0.532 mA with the resistors
   low (dev operating points of tailbias with one ring tail, 1.62 V, tail
   node at 0.6 V). With the triode loads fully on at 1.2 V the smaller I*R
-  puts the swing under its floor, and the fast end falls 3.7 % from 27 to
+  puts the swing under its floor, and the fast end falls 3.5 to 3.7 % from 27 to
   -40 C while the 27 C trim leaves it 0.3 % of margin. Code 0 would reach
   the carrier but starts at 2469.5 MHz at 0.4 V (27 C), over 2380: no code
   covers the window over temperature here, the frequency-plan inequality

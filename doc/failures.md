@@ -698,7 +698,7 @@ BENCH --corner C`.
     rises less with temperature) on a 2.65 kohm res_high_po that lifts the
     level back (tailbias): MID 0.174 V at ss -40 C as before and 0.248 V
     at ss 85 C (0.294 before). Pushing: 111.85 MHz/V at ss, 85 C, on the
-    first 20 mV step, 91.8 at ss, -40 C, and 77.7 at ss with low passives,
+    first 20 mV step, 91.8 at ss, -40 C, and 77.3 at ss with low passives,
     85 C (sign-off run of 2026-12-26 and the crossing's carrier run). NC
     settles in 2.52 ns at ss (2.18 before; bias_enable, schematic).
 
@@ -714,7 +714,7 @@ BENCH --corner C`.
     from IREF across R0b (res_high_po), so with the resistors high a ring
     tail carries 0.349 mA at ff, -40 C against 0.532 with them low (dev
     operating points, one tail at 0.6 V, 1.62 V): with the triode loads
-    fully on, I*R falls under the swing floor, and the fast end falls 3.7 %
+    fully on, I*R falls under the swing floor, and the fast end falls 3.5 to 3.7 %
     from 27 to -40 C against the trim's 0.3 % of margin. Code 0 would reach
     the carrier, but its f(0.4 V) at 27 C is 2469.5 MHz (row 2380): one
     code's range, f(1.2 V)/f(0.4 V) near 1.15, cannot hold the window, a
