@@ -29,10 +29,10 @@ XM2 OUTP INN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3
 * Cascode (gate NC): nfet_01v8 L=0.15 W=32 (8 fingers of 4 um) in place of 28
 * long units: its drain is the tail node, whose capacitance and compliance set
 * most of the supply pushing (dev ring runs, ideal bias, ss -40 C, 1.62 -> 1.80 V:
-* 867 MHz/V with L=0.5 W=128, 100 MHz/V with this device); W=64, L=0.25 or L=0.35
-* put more capacitance there and pushed 171 to 311 MHz/V at ss 85 C, 1.62 V
-* (doc/failures.md note 96). tailbias sets MID (its source) at 0.174 / 0.248 V at
-* ss -40 / 85 C, 1.62 V, over the bottom device's Vdsat (dev whole-IP transients)
+* 867 MHz/V with L=0.5 W=128, 100 MHz/V with this device); a wider or longer
+* cascode adds capacitance there and pushes more (doc/failures.md note 96).
+* tailbias sets MID (its source) at 0.174 / 0.248 V at ss -40 / 85 C, 1.62 V,
+* over the bottom device's Vdsat (dev whole-IP transients, extracted core)
 XM3 TAIL NC MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.80 pd=38.32 ps=47.90
 XM4 MID NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=112 nf=28 ad=16.24 as=17.4 pd=128.03 ps=137.31
 * loads: res_high_po w=0.69 l=3.09 = 2.0 kohm at tt 27 C (18 ohm + 640 ohm/um,

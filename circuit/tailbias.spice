@@ -158,12 +158,11 @@ xmpm NC gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=24 as=6.96 ad=6.96 ps=48.58 
 * within about 0.1 ns)
 xmpc nh1 gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2.4 as=0.696 ad=0.696 ps=5.38 pd=5.38
 * NC diode on a resistor: NC = Vgs(xmd) + I*R(xrnc) sets MID, the ring cascodes'
-* source. A plain L=1 W=2.2 diode rose 0.9 mV/K with the tails' PTAT current, and
-* at ss 85 C, 1.62 V left the cascode too little Vds (carrier: 141.8 MHz/V on the
-* first 20 mV step, row 120); W=8 rises less with temperature and the resistor
-* lifts the level back: MID 0.174 / 0.248 V at ss -40 / 85 C, so the bottom keeps
-* its cold-end Vds (dev whole-IP transients, extracted core). Pushing 91.8 / 111.9
-* MHz/V at ss -40 / 85 C (carrier, sign-off run; doc/failures.md note 96)
+* source. W=8 at L=1 sits near weak inversion, so NC rises little with the tails'
+* PTAT current and the hot cascode keeps its Vds; the resistor sets the level so
+* the cold bottom keeps its own: MID 0.174 / 0.248 V at ss -40 / 85 C, 1.62 V (dev
+* whole-IP transients, extracted core). Pushing 91.8 / 111.9 MHz/V at ss -40 /
+* 85 C (carrier, sign-off run; the former diode: doc/failures.md note 96)
 xmd  NC NC ncs VSS sky130_fd_pr__nfet_01v8 L=1 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * 2.65 kohm at tt (409 ohm of heads + 471.7 ohm/um * (L + 0.247)): 0.21 V at 80 uA
 xrnc ncs VSS VSS sky130_fd_pr__res_high_po_0p69 l=4.5
@@ -176,6 +175,7 @@ xmpdn NC enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 
 * nh1 falls when NC is about 0.15 V below its final value, which leaves for the
 * hand-over delay (0.1 ns at 1 V/ns) and keeps nh1 firmly low once settled
 xmi  nh1 NC nis VSS sky130_fd_pr__nfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 5.3 kohm at tt (the same head and body law as xrnc), twice xrnc's
 xrni nis VSS VSS sky130_fd_pr__res_high_po_0p69 l=10.1
 * EN low holds nh1 high (the 8 uA copy is off then)
 xmhp nh1 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
